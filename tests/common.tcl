@@ -1,0 +1,7 @@
+# Shared set-up for the .test files: tcltest and the hoopgain packages from this tree.
+package require tcltest 2
+namespace import ::tcltest::*
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $::root hoopgain]
+package require hoopgain::units
+package require hoopgain::spice

@@ -1,0 +1,22 @@
+source [file join [file dirname [info script]] common.tcl]
+interp alias {} parse {} ::hoopgain::units::parse
+interp alias {} fmt {} ::hoopgain::units::format
+
+test units-1 {prefixes in} -body { list [parse 520p] [parse 2.1u] [parse 24G] [parse 1.6m] [parse 10k] [parse 2meg] [parse 5M] } \
+    -result {5.2e-10 2.1e-6 24000000000.0 0.0016 10000.0 2000000.0 5000000.0}
+test units-2 {unit suffix and plain numbers} -body { list [parse 24GHz Hz] [parse 520pH] [parse -3] [parse 1e-3] [parse .5f] } \
+    -result {24000000000.0 5.2e-10 -3.0 0.001 5e-16}
+test units-3 {garbled: double point} -body { parse 2..1u } -returnCodes error -match glob -result {not an SI number*}
+test units-4 {garbled: a word that is no unit} -body { parse "5 furlongs" } -returnCodes error -match glob -result {not an SI number*}
+test units-5 {garbled: unknown unit glued on} -body { parse 5furlongs } -returnCodes error -match glob -result {unknown unit*}
+test units-6 {empty input fails} -body { parse "" } -returnCodes error -match glob -result {not an SI number*}
+test units-7 {wrong unit asked} -body { parse 24GHz H } -returnCodes error -match glob -result {*not H}
+test units-8 {out: SI form} -body { list [fmt 5.2e-10 H] [fmt 2.4e10 Hz] [fmt 0.0016 A] [fmt 1234567] [fmt -4.7e-15 F] [fmt 0] } \
+    -result {520pH 24GHz 1.6mA 1.235M -4.7fF 0}
+test units-9 {out: garbled value fails} -body { fmt abc } -returnCodes error -match glob -result {not a finite number*}
+test units-10 {round trip at boundaries} -body {
+    set out {}
+    foreach v {1e-15 9.999e-13 1e-3 999.9 1e3 0.9999} { lappend out [expr {abs([parse [fmt $v]] - $v) <= 1e-4 * abs($v)}] }
+    set out } -result {1 1 1 1 1 1}
+test units-11 {capital M is mega, small m milli} -body { expr {[parse 1M] / [parse 1m]} } -result 1000000000.0
+cleanupTests

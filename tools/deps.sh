@@ -1,0 +1,16 @@
+#!/usr/bin/env bash
+# Installs what the project uses and the machine lacks (Debian packages). The EDA tools
+# (ngspice, xschem, klayout, signoff) and the kit under PDK_ROOT come with the machine.
+set -euo pipefail
+need=()
+command -v tclsh >/dev/null || need+=(tcl)
+command -v rsync >/dev/null || need+=(rsync)
+command -v make >/dev/null || need+=(make)
+echo 'package require tcltest 2' | tclsh >/dev/null 2>&1 || need+=(tcl)
+if [ ${#need[@]} -gt 0 ]; then
+  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need[@]}"
+fi
+for t in ngspice xschem klayout signoff; do
+  command -v $t >/dev/null || { echo "deps: $t is missing; it comes with the machine image" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "deps: the ihp-sg13g2 kit is missing under PDK_ROOT" >&2; exit 1; }
