@@ -5,6 +5,7 @@
 #   XT1 C1 LC X VSS inductor3 (LA=C1, LC=centre tap, LB=X)
 #   XCX LC VSS cap_cmim                   centre-tap bypass
 #   XCB VB2 VSS cap_cmim                  cascode base bypass
+#   XCT C1 VSS cap_cmim                   collector tuning cap
 #
 # Run:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
@@ -25,6 +26,7 @@ IND_NR = 2         # turns
 Q_NX = 2           # emitters per HBT (npn13G2 Nx)
 CX_W = 36.5        # centre-tap bypass MIM, square side
 CB_W = 26.0        # cascode base bypass MIM, square side
+CT_W = 6.3         # Q1 collector tuning MIM, square side
 TAP_W = 2.0        # ptap1 side
 
 # ---------------------------------------------------------------- placement (um)
@@ -46,8 +48,9 @@ L = {
 TEXT = {'M1': (8, 25), 'M2': (10, 25), 'M5': (67, 25), 'TM1': (126, 25), 'TM2': (134, 25)}
 METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1', 'TM2']
 # via between METALS[i] and METALS[i+1]: (layer, size, space, margin inside the pad)
-VIAS = [('V1', 0.19, 0.22, 0.10), ('V2', 0.19, 0.22, 0.10), ('V3', 0.19, 0.22, 0.10),
-        ('V4', 0.19, 0.22, 0.10), ('TV1', 0.42, 0.42, 0.50), ('TV2', 0.90, 1.06, 0.60)]
+# (Via1..Via4 arrays over 3 x 3 need 0.29 um space, V*.b1; 0.31 used)
+VIAS = [('V1', 0.19, 0.31, 0.10), ('V2', 0.19, 0.31, 0.10), ('V3', 0.19, 0.31, 0.10),
+        ('V4', 0.19, 0.31, 0.10), ('TV1', 0.42, 0.42, 0.50), ('TV2', 0.90, 1.06, 0.60)]
 
 out = globals().get('out', 'build/gds/lna24_s1.gds')
 
@@ -109,6 +112,7 @@ ind = ly.create_cell('inductor3', LIB, {'w': f'{IND_W}u', 's': f'{IND_S}u', 'd':
 npn = ly.create_cell('npn13G2', LIB, {'Nx': Q_NX})
 cx = ly.create_cell('cmim', LIB, {'w': f'{CX_W}u', 'l': f'{CX_W}u'})
 cb = ly.create_cell('cmim', LIB, {'w': f'{CB_W}u', 'l': f'{CB_W}u'})
+ct = ly.create_cell('cmim', LIB, {'w': f'{CT_W}u', 'l': f'{CT_W}u'})
 tap = ly.create_cell('ptap1', LIB, {'w': f'{TAP_W}u', 'l': f'{TAP_W}u'})
 
 # spiral at the origin; its feeds are the pin boxes at y = -1..1
@@ -160,10 +164,10 @@ def emitter_pad(qx, hi):
     return pya.DBox(x0, yc - 2.0, x1, yc + 2.0)
 
 
-def tap_at(x, y):
-    """A ptap1 whose corner is at (x, y), stacked Metal1..Metal5; returns the pad box."""
+def tap_at(x, y, hi='M5'):
+    """A ptap1 whose corner is at (x, y), stacked Metal1..hi; returns the pad box."""
     place(tap, x, y)
-    stack('M1', 'M5', x + 0.1, y + 0.1, x + TAP_W - 0.1, y + TAP_W - 0.1)
+    stack('M1', hi, x + 0.1, y + 0.1, x + TAP_W - 0.1, y + TAP_W - 0.1)
     return pya.DBox(x + 0.1, y + 0.1, x + TAP_W - 0.1, y + TAP_W - 0.1)
 
 
@@ -171,7 +175,7 @@ def tap_at(x, y):
 q1c = collector_pad(q1x)
 q1b = base_pad(q1x)
 q1e = emitter_pad(q1x, 'M5')
-t1 = tap_at(q1e.center().x - TAP_W / 2, q1e.center().y - TAP_W / 2)
+t1 = tap_at(q1e.center().x - TAP_W / 2, q1e.center().y - TAP_W / 2, 'M2')  # M2 is the emitter pad's
 # Q2: collector -> OUT, base -> VB2 (CB), emitter -> LB
 q2c = collector_pad(q2x)
 q2b = base_pad(q2x)
@@ -195,6 +199,10 @@ rect('TM2', lc.left, lc.bottom, lc.right, tab.top)
 stack('TM1', 'TM2', tab.left, tab.bottom, tab.right, tab.top)
 # Q2 base pad down onto CB's top plate (VB2)
 rect('TM1', q2b.left, CAP_TOP - 1.0, q2b.right, q2b.top)
+# CT hangs under the LA wire (its top plate joins it), left of CX
+ct_x0 = cx_x0 - 1.2 - CT_W
+ct_y0 = y_la - CT_W
+place(ct, ct_x0, ct_y0)
 # IN and OUT stubs on TopMetal1
 rect('TM1', q1b.left - PIN_STUB, q1b.bottom, q1b.right, q1b.top)
 rect('TM1', q2c.left, q2c.bottom, q2c.right + PIN_STUB, q2c.top)
@@ -205,6 +213,8 @@ cap_m5_top = CAP_TOP + 0.6
 y_g = CAP_TOP - CX_W / 2
 rect('M5', q1e.left, y_g - GND_W / 2, q1e.right, q1e.top)
 rect('M5', q1e.left, y_g - GND_W / 2, cx_x0, y_g + GND_W / 2)
+# CT bottom plate down into CX's bottom plate
+rect('M5', ct_x0 - 0.6, y_g - GND_W / 2, cx_x0, ct_y0 - 0.6)
 # CX bottom plate to CB bottom plate
 rect('M5', CX_W / 2, CAP_TOP - CB_W / 2 - GND_W / 2, cb_x0, CAP_TOP - CB_W / 2 + GND_W / 2)
 # Q2 tap down into CB's bottom plate
