@@ -28,9 +28,11 @@ V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 op
 let ic1 = @q.xdut.xq1.qnpn13g2[ic]
 let ic2 = @q.xdut.xq2.qnpn13g2[ic]
-print ic1 ic2
+echo "ic1 = $&ic1"
+echo "ic2 = $&ic2"
 sp lin 3 23e9 25e9
 let s21db = db(s_2_1)
-echo "s21_db_24g = $&s21db[1]"
+let s21_24 = s21db[1]
+echo "s21_db_24g = $&s21_24"
 .endc
 .end
