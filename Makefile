@@ -1,6 +1,9 @@
 # hoopgain: make lna (the main job on lna24), make test (all tests).
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit)
+endif
+export PDK_ROOT
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

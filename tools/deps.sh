@@ -13,4 +13,4 @@ fi
 for t in ngspice xschem klayout signoff; do
   command -v $t >/dev/null || { echo "deps: $t is missing; it comes with the machine image" >&2; exit 1; }
 done
-[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "deps: the ihp-sg13g2 kit is missing under PDK_ROOT" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "deps: the ihp-sg13g2 kit is missing under PDK_ROOT" >&2; exit 1; }
