@@ -1,4 +1,3 @@
-# hoopgain: make lna (the main job on lna24), make test (all tests).
 SHELL := /bin/bash
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit)
@@ -8,15 +7,22 @@ export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna24_s1
+PROBES := ext_spiral ext_hbt
+EXTRACTED := lna24_s1 ext_spiral ext_hbt
+KPEX := build/venv/kpex/bin/kpex
 
-.PHONY: all lna netlists layouts test deps lock clean
+.PHONY: all lna netlists layouts extract kpex legal-spirals test deps lock clean
 all: lna
 
 deps:
 	@bash tools/deps.sh
 
+kpex: $(KPEX)
+$(KPEX): tools/kpex_venv.sh
+	bash tools/kpex_venv.sh build/venv/kpex
+
 # Schematic netlists from xschem (simulation form, top level as a .subckt for signoff).
-netlists: $(CELLS:%=build/netlists/%.spice)
+netlists: $(CELLS:%=build/netlists/%.spice) $(PROBES:%=build/netlists/%.spice)
 build/netlists/%.spice: designs/lna24/xschem/%.sch designs/lna24/xschem/%.sym
 	@mkdir -p build/netlists build/xschem_home/.xschem
 	cd build/netlists && HOME=$(CURDIR)/build/xschem_home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
@@ -24,16 +30,33 @@ build/netlists/%.spice: designs/lna24/xschem/%.sch designs/lna24/xschem/%.sym
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-layouts: $(CELLS:%=build/gds/%.gds)
+build/netlists/%.spice: designs/probes/%.spice
+	@mkdir -p build/netlists
+	cp $< $@
+
+layouts: $(CELLS:%=build/gds/%.gds) $(PROBES:%=build/gds/%.gds)
 build/gds/%.gds: designs/lna24/layout/%.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 	@test -s $@
+build/gds/%.gds: designs/probes/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
+	@test -s $@
 
-lna: deps netlists layouts
+# own extraction: kit LVS devices, KPEX wiring C, RF wire R, spiral substrate C
+extract: $(EXTRACTED:%=build/extracted/%.spice)
+build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice tools/extract/extract.py tools/extract/sg13g2_stack.json $(KPEX)
+	tclsh hoopgain/bin/hoopgain extract $*
+
+# the legal spiral set, written to doc/legal_spirals.*; not part of CI
+legal-spirals:
+	bash tools/spirals/legal_set.sh
+
+lna: deps netlists layouts extract
 	signoff run signoff/lna24.toml
 
-test: deps netlists
+test: deps netlists layouts kpex
 	tclsh tests/all.tcl
 
 # Copies the locked specification; CI never calls this.

@@ -1,5 +1,5 @@
 # lna24_s1 at schematic level (tt, 27 C): collector currents and S21 at 24 GHz held against the hand
-# calculation of docs/lna24_s1_first_cut.md. Window: Ic within 10%; S21 from hand - 5 dB to hand + 1 dB
+# calculation of doc/lna24_s1_first_cut.md. Window: Ic within 10%; S21 from hand - 5 dB to hand + 1 dB
 # (the hand value is an upper estimate), so a factor of 2 in gain (6 dB) or in current fails either way.
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::root tests cases s1_hand.tcl]

@@ -9,7 +9,7 @@
 .param iref = 1.6m
 .param vb2 = 1.85
 .param vcc = 2.2
-* spiral T1's metal-to-substrate capacitance, stated in docs/lna24_s1_first_cut.md (18.4 fF), half at each end
+* spiral T1's metal-to-substrate capacitance, stated in doc/lna24_s1_first_cut.md (18.4 fF), half at each end
 CSUBA xdut.c1 0 9.2f
 CSUBB xdut.x 0 9.2f
 XDUT in out vb2 0 lna24_s1

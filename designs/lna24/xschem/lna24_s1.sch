@@ -6,7 +6,7 @@ S {}
 E {}
 T {lna24_s1: stage 1 of lna24, transformer-coupled HBT cascode (thesis section 3.2.2).
 Q1 CE input device, Q2 CB device; T1 (inductor3) LA on Q1 collector, LB on Q2 emitter,
-centre tap LC bypassed to VSS by CX; CT tunes node C1; CB bypasses Q2's base. First-cut values: docs/lna24_s1_first_cut.md} -520 -420 0 0 0.3 0.3 {}
+centre tap LC bypassed to VSS by CX; CT tunes node C1; CB bypasses Q2's base. First-cut values: doc/lna24_s1_first_cut.md} -520 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} -300 0 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X

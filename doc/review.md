@@ -8,7 +8,7 @@ or 'open' with the step that will.
 | R1 | eq 3.7 erratum (Cp1 vs Cp2) | open: step 2 (issue 5), proof against the ngspice Zx peak |
 | R2 | no extractor gives a netlist that signoff accepts | open: own extraction (issue 3); signoff's pex is pending for lna24_s1 |
 | R3 | noisy 50 ohm source at the corner temperature | open: step 2 (issue 5), NF reference test at 85 C |
-| R4 | input_le_half unbuildable on npn13G2 | open: step 1 (issue 4); stage 1 uses npn13G2 for now (docs/lna24_s1_first_cut.md) |
+| R4 | input_le_half unbuildable on npn13G2 | open: step 1 (issue 4); stage 1 uses npn13G2 for now (doc/lna24_s1_first_cut.md) |
 | R5 | CACE tokens in the decks | open: step 4 |
 | R6 | noise budget too low | open: steps 3 and 9 (predict vs netlist) |
 | R7 | m_sign crash or self-cancel; card selection | open: step 2 (issue 6) and step 3 |
