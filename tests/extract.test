@@ -53,7 +53,7 @@ test extract-spiral-c {ext_spiral: spiral substrate C against plate plus fringe 
     set cards [read_netlist [extract_into ext_spiral]]
     set extracted 0.0
     dict for {name card} $cards { if {[string match CS* $name]} { set extracted [expr {$extracted + [lindex $card 1]}] } }
-    set measured [exec $::env(PYTHON_EXE) [file join $::root tests tools measure_spiral.py] \
+    set measured [exec [::hoopgain::extract::python] [file join $::root tests tools measure_spiral.py] \
         [file join $::root build gds ext_spiral.gds] ext_spiral $::hand(close_um)]
     set figures [::hoopgain::spice::figures $measured {area_um2 outline_um}]
     set hand_f [expr {([dict get $figures area_um2] * $::hand(plate_af_um2) + [dict get $figures outline_um] * $::hand(fringe_af_um)) * 1e-18}]

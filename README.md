@@ -1,7 +1,11 @@
 # hoopgain
 A Tcl sizing tool for RF blocks on IHP SG13G2 (ngspice 45, xschem 3.4, KLayout 0.30), proven by lna24, the 24 GHz LNA of a duty-cycled radar receiver.
 
-- `make lna`: the main job on lna24: builds netlists and layouts from source and runs `signoff run signoff/lna24.toml`.
+- `make lna`: the main job on lna24. It builds netlists, layouts and the own extracted netlists from source and runs `signoff run signoff/lna24.toml`.
 - `make test`: all tests; the last line is 'N passed, N failed'.
+- `make extract`: the own extraction of every cell that holds a spiral, and of the proof cells, into build/extracted/ (doc/extraction.md).
+- `make legal-spirals`: measures the legal set of the kit's spiral PCells (doc/legal_spirals.md); it takes tens of minutes and is not part of CI.
 
-Both install what they need on first use (tools/deps.sh). The project needs the machine's `signoff` command; only a last line of SIGNOFF PASS is signed off. Open items are in signoff/pending.
+PDK_ROOT must name the folder that holds the ihp-sg13g2 kit; the Makefile sets PDK=ihp-sg13g2 for ngspice and the kit's tools. `make deps` installs the Debian packages that the project uses and the machine lacks, and `make kpex` makes the Python 3.12 venv with klayout-pex (KPEX) in build/venv/kpex (Python 3.12 from PATH or from pyenv). The extractor runs under `$PYTHON_EXE`, or `python3`, with the klayout module.
+
+The project needs the machine's `signoff` command; only a last line of SIGNOFF PASS is signed off. Open items are in signoff/pending. The lock check compares signoff/lna24.limits.toml with ../shared/lock; in a clone that has no ../shared beside it, that check reads N/A.
