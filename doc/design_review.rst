@@ -1,0 +1,146 @@
+Design review table
+===================
+
+Each finding of the "Design review of the hoopgain plan" is listed with its failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. Where no test covers it yet, the
+entry reads 'open' and names the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - Equation 3.7 as printed has Cp1 where the roots of equation 3.5 have Cp2; tuned by it, stage 1
+       resonates at 24 sqrt(Cp1/Cp2) GHz.
+     - high
+     - Derived roots in code, printed form only in a test.
+     - open: step 2a (equations and their proofs against ngspice)
+   * - R2
+     - No extractor gives a netlist that signoff accepts for a cell with a spiral: KPEX stops on
+       inductor3, and Magic alone finds one unconnected emitter and swaps le and we.
+     - high
+     - Own extraction: devices and connectivity from the kit's KLayout LVS deck, wiring C from KPEX's
+       2.5D engine (C mode) on a copy without spirals and emitter window, RF wire R from squares and
+       via arrays, spiral substrate C per geometry (doc/extraction.md).
+     - signoff pex passes for lna24_s1, ext_spiral and ext_hbt (.ci/run); tests/extract.test holds one
+       spiral's C and two wires' R against hand values within 10%
+   * - R3
+     - A 50 ohm source heated to the corner temperature reads NF low by up to 0.5 dB at 85 C.
+     - high
+     - Noiseless source resistors and NF referred to 290 K.
+     - open: step 2a (resistive DUT at 85 C)
+   * - R4
+     - input_le_half cannot be built on npn13G2 (le fixed by DRC and ignored by the model).
+     - medium
+     - Step 1 tabulates npn13G2L and npn13G2V at le >= 2 um with NF at le/2; Q1 chosen on merit.
+     - open: step 1; stage 1 uses npn13G2 for now (doc/lna24_s1_first_cut.md)
+   * - R5
+     - CACE tokens left in the decks make every signoff bench fail.
+     - high
+     - Tokens only in one conditions block, replaced when the benches are netlisted.
+     - open: step 4
+   * - R6
+     - The noise budget left out Rb behind Lb and the stage-2 Friis term.
+     - medium
+     - Budget corrected to 2.4-2.6 dB at tt.
+     - open: steps 3 and 9 (prediction against the full netlist)
+   * - R7
+     - m_sign either crashes on a missing card or cancels itself through shared equation code.
+     - high
+     - A card for every legal geometry, L1, L2, M from the model's own formulas, nearest-card selection.
+     - open: step 2b and step 3; the legal set is measured (doc/legal_spirals.md)
+   * - R8
+     - The wake figure is judged against the end of its own transient.
+     - high
+     - Final value from .op and sp in the same deck; run of at least 600 ns after the edge.
+     - open: step 4 (wake bench)
+   * - R9
+     - hold_cap_x10 may not build: the capacitor exceeds the single-MIM limit.
+     - medium
+     - Every cmim over 5,625 um2 drawn as parallel units.
+     - open: bias cell
+   * - R10
+     - The spiral's substrate C counted twice after extraction, or missing before it.
+     - high
+     - Kept out of the spiral subcircuit; the own extraction writes it as top-level capacitors from a
+       per-geometry value (the CS cards of build/extracted/CELL.spice); pre-layout benches will get the
+       same value from a generated include.
+     - partly: tests/extract.test holds the extracted value against the drawn winding; the equality of
+       card, extraction and include is open (step 2b)
+   * - R11
+     - sg13_lv mirrors exceed 1.32 V between terminals in one enable state or the other.
+     - high
+     - lv devices only where every terminal pair stays within 1.32 V; hv elsewhere.
+     - open: bias cell
+   * - R12
+     - An rhigh reference breaks 5 mA at fast_hot.
+     - high
+     - rppd reference, tt current set from the worst corner factor plus 3 sigma.
+     - open: bias cell
+   * - R13
+     - The first work item depended on later steps.
+     - medium
+     - Work split so that each landing is green in CI.
+     - each landing's .ci/run
+   * - R14
+     - Base current through Rb moves Ic with beta.
+     - medium
+     - Matched N*Rb or a beta helper.
+     - open: bias cell
+   * - R15
+     - `size` reads tables that exist only in build/.
+     - high
+     - `size` reads committed tables; CI re-simulates a few rows.
+     - open: steps 1 and 3
+   * - R16
+     - The extracted netlist has no wire inductance, though Le is about 30 pH.
+     - high
+     - Series inductance from drawn length and width on every RF, bypass and ground-return wire.
+     - open: the extractor writes build/extracted/CELL.wires with R, length and width; the L column
+       and its insertion are listed in signoff/pending (hoopgain:wire-inductance)
+   * - R17
+     - Shortened sign-off benches step over K dips and band edges.
+     - high
+     - One full form of each bench, band sweep holding 23, 24 and 25 GHz, refinement at K and mu minima.
+     - open: step 4
+   * - R18
+     - signoff refuses inductor elements in an own netlist.
+     - high
+     - Wires as named resistors between net pieces, with a wire table that the benches read.
+     - open: the resistors between net pieces exist (RW cards); the table's L and the bench insertion
+       do not
+   * - R19
+     - hold_cap_x10 never settles within the run and voids the bench.
+     - medium
+     - The run length is reported as a lower bound when the envelope is still moving.
+     - open: step 4 (wake bench)
+   * - R20
+     - Le existed only in the wire table, so pre-layout runs saw no Le.
+     - high
+     - Le is a kit inductor2 in schematic and layout; a predicted wire table serves pre-layout runs.
+     - open: step 3
+   * - R21
+     - Wire rows keyed by resistor name miss after signoff renumbers devices.
+     - high
+     - Rows keyed by the two net-piece names and the resistance; the wire table already carries both.
+     - open: step 4
+   * - R22
+     - A bench command keeps the testbench's copy of the cell beside the extracted one.
+     - high
+     - The device under test is an instance only; duplicate definitions fail.
+     - open: step 4
+   * - R23
+     - The kit's inductor symbols write m=1 on the project's spiral subcircuits.
+     - low
+     - `make netlists` strips m= from own subcircuit instances; a test fails on any left.
+     - open: step 2b
+   * - R24
+     - Transient benches on the extracted netlist may exceed the CI budget.
+     - medium
+     - Time per bench measured on the extracted netlist; a budget line per transient.
+     - open: step 4
