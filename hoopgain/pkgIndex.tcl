@@ -1,3 +1,5 @@
 package ifneeded hoopgain::units 0.1 [list source [file join $dir lib units.tcl]]
 package ifneeded hoopgain::spice 0.1 [list source [file join $dir lib spice.tcl]]
 package ifneeded hoopgain::extract 0.1 [list source [file join $dir lib extract.tcl]]
+package ifneeded hoopgain::sweep 0.1 [list source [file join $dir lib sweep.tcl]]
+package ifneeded hoopgain::twoport 0.1 [list source [file join $dir lib twoport.tcl]]

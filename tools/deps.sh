@@ -5,6 +5,7 @@ set -euo pipefail
 need=()
 command -v tclsh >/dev/null || need+=(tcl)
 command -v rsync >/dev/null || need+=(rsync)
+echo 'package require math::complexnumbers' | tclsh >/dev/null 2>&1 || need+=(tcllib)
 command -v make >/dev/null || need+=(make)
 echo 'package require tcltest 2' | tclsh >/dev/null 2>&1 || need+=(tcl)
 if [ ${#need[@]} -gt 0 ]; then

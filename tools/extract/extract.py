@@ -432,7 +432,6 @@ def parse_value(text):
 
 
 DEVICES = {
-    'npn13G2': (4, 'npn'), 'npn13G2L': (4, 'npn'), 'npn13G2V': (4, 'npn'),
     'npn13g2': (4, 'npn'), 'npn13g2l': (4, 'npn'), 'npn13g2v': (4, 'npn'),
     'cap_cmim': (2, 'mim'), 'inductor2': (3, 'spiral'), 'inductor3': (4, 'spiral'),
     'ptap1': (2, 'tap'), 'ntap1': (2, 'tap'),
@@ -474,14 +473,14 @@ def parse_devices(lines, cell, path, layout):
             fail(f'{path}: unreadable device line: {line}')
         model = plain[-1]
         nets = [n.replace('\\', '') for n in plain[:-1]]
-        if model not in DEVICES:
+        if model.lower() not in DEVICES:
             fail(f'{path}: device class {model} is not handled: {line}')
-        if len(nets) != DEVICES[model][0]:
+        if len(nets) != DEVICES[model.lower()][0]:
             fail(f'{path}: {model} with {len(nets)} terminals: {line}')
         numbers = {}
         for key, value in params.items():
             numbers[key.lower()] = parse_value(value) if layout else value
-        devices.append({'name': words[0], 'model': model, 'kind': DEVICES[model][1], 'nets': nets,
+        devices.append({'name': words[0], 'model': model, 'kind': DEVICES[model.lower()][1], 'nets': nets,
                         'params': numbers})
     if header is None or not ended:
         fail(f'{path}: no complete .subckt {cell} (truncated?)')

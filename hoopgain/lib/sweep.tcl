@@ -1,0 +1,426 @@
+package require Tcl 8.6
+package require hoopgain::spice
+package require hoopgain::twoport
+namespace eval ::hoopgain::sweep {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable boltzmann 1.380649e-23
+    variable t0 290.0
+}
+
+# grid file: a Tcl dict
+proc ::hoopgain::sweep::read_grid {path} {
+    if {![file exists $path]} { error "grid file missing: $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set grid [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} { error "grid file $path is not a Tcl dict" }
+    set grid $body
+    foreach key {variants ic_ma vce frequency ft_frequency band temperature wrap nf_passes extracted le_half_from} {
+        if {![dict exists $grid $key]} { error "grid file $path lacks $key" }
+    }
+    dict for {variant sizes} [dict get $grid variants] {
+        if {$variant ni {npn13G2 npn13G2L npn13G2V}} { error "grid: unknown variant $variant" }
+        foreach key {nx le} {
+            if {![dict exists $sizes $key]} { error "grid: $variant lacks $key" }
+        }
+    }
+    return $grid
+}
+
+proc ::hoopgain::sweep::cell_name {variant nx le} {
+    if {$variant eq "npn13G2"} { return dev_${variant}_nx$nx }
+    return dev_${variant}_nx${nx}_le[string map {. p} [format %g $le]]
+}
+
+# every point of the grid, as dicts
+proc ::hoopgain::sweep::points {grid} {
+    set points {}
+    dict for {variant sizes} [dict get $grid variants] {
+        foreach nx [dict get $sizes nx] {
+            foreach le [dict get $sizes le] {
+                foreach ic [dict get $grid ic_ma] {
+                    foreach wrap [dict get $grid wrap] {
+                        lappend points [dict create variant $variant nx $nx le $le ic_ma $ic wrap $wrap \
+                            cell [cell_name $variant $nx $le]]
+                    }
+                }
+            }
+        }
+    }
+    return $points
+}
+
+proc ::hoopgain::sweep::point_id {point} {
+    dict with point {
+        return [cell_name $variant $nx $le]_ic[string map {. p} [format %g $ic_ma]]_$wrap
+    }
+}
+
+# the device between base B, collector C and ground, bare or in its extracted layout
+proc ::hoopgain::sweep::dut {point extracted} {
+    dict with point {}
+    set model [dict get {npn13G2 npn13G2 npn13G2L npn13G2l npn13G2V npn13G2v} $variant]
+    set size [expr {$variant eq "npn13G2" ? "Nx=$nx" : "Nx=$nx El=$le"}]
+    if {$wrap eq "bare"} {
+        return "XQ c b 0 0 $model $size"
+    }
+    if {![file exists $extracted]} { error "extracted netlist missing: $extracted" }
+    return ".include [file normalize $extracted]\nXDUT b c 0 $cell"
+}
+
+proc ::hoopgain::sweep::header {title grid} {
+    return "* $title\n.lib cornerHBT.lib hbt_typ\n.temp [dict get $grid temperature]\n"
+}
+
+# bias search on the base drive, then S-parameters and ngspice's own noise parameters
+proc ::hoopgain::sweep::bias_deck {point grid extracted} {
+    set f0 [dict get $grid frequency]
+    lassign [dict get $grid band] fstart fstop fstep
+    set count [expr {int(round(($fstop - $fstart) / $fstep)) + 1}]
+    append deck [header "bias and sp of [point_id $point]" $grid]
+    append deck [dut $point $extracted] \n
+    append deck "VB vb 0 dc 0.8\nLB vb b 1u\nCB1 p1 b 1u\nV1 p1 0 dc 0 ac 1 portnum 1 z0 50\n"
+    append deck "VC vc 0 dc [dict get $grid vce]\nLC vc c 1u\nCB2 c p2 1u\nV2 p2 0 dc 0 ac 0 portnum 2 z0 50\n"
+    append deck [string map [list @TARGET [expr {[dict get $point ic_ma] * 1e-3}] @COUNT $count \
+        @START $fstart @STOP $fstop @F0 $f0] {.control
+let target = @TARGET
+let lo = 0.5
+let hi = 1.2
+let k = 0
+while k < 48
+  let vbe = (lo + hi) / 2
+  alter vb dc = vbe
+  op
+  let ic = -i(vc)
+  if ic > target
+    let hi = vbe
+  else
+    let lo = vbe
+  end
+  let k = k + 1
+end
+echo "vbe = $&vbe"
+echo "ic = $&ic"
+sp lin @COUNT @START @STOP 1
+wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
+destroy all
+sp lin 1 @F0 @F0 1
+let nfmin_sp = NFmin
+let rn_sp = Rn
+let sopt_re = real(SOpt)
+let sopt_im = imag(SOpt)
+echo "nfmin_sp_db = $&nfmin_sp"
+echo "rn_sp = $&rn_sp"
+echo "sopt_re = $&sopt_re"
+echo "sopt_im = $&sopt_im"
+.endc
+.end
+}]
+    return $deck
+}
+
+# .noise at the frequency for each source impedance; prints "point I NF" lines
+proc ::hoopgain::sweep::noise_deck {point grid extracted vbe impedances} {
+    variable boltzmann
+    variable t0
+    set f0 [dict get $grid frequency]
+    set omega [expr {2 * acos(-1) * $f0}]
+    set rs {}; set ls {}; set cs {}
+    foreach z $impedances {
+        lassign $z r x
+        lappend rs $r
+        if {$x >= 0} {
+            lappend ls [expr {max($x / $omega, 1e-18)}]
+            lappend cs 1.0
+        } else {
+            lappend ls 1e-18
+            lappend cs [expr {-1.0 / ($omega * $x)}]
+        }
+    }
+    append deck [header "noise of [point_id $point] over source impedances" $grid]
+    append deck [dut $point $extracted] \n
+    append deck "VB vb 0 dc $vbe\nLB vb b 1u\n"
+    append deck "VS vs 0 dc 0 ac 1\nRS vs x1 50 noisy=0\nLS x1 x2 1n\nCS x2 b 1p\n"
+    append deck "VC vc 0 dc [dict get $grid vce]\nLC vc c 1u\nCB2 c o 1u\nRL o 0 50 noisy=0\n"
+    append deck ".control\n"
+    append deck "compose rlist values $rs\ncompose llist values $ls\ncompose clist values $cs\n"
+    append deck [string map [list @F0 $f0 @KT0 [expr {4 * $boltzmann * $t0}]] {let n = length(rlist)
+let i = 0
+while i < n
+  let r = rlist[i]
+  let lval = llist[i]
+  let cval = clist[i]
+  alter rs = r
+  alter ls = lval
+  alter cs = cval
+  noise v(o) vs lin 1 @F0 @F0
+  let nf = 1 + inoise_spectrum^2 / (@KT0 * r)
+  echo "point $&i $&nf"
+  destroy all
+  let i = i + 1
+end
+.endc
+.end
+}]
+    return $deck
+}
+
+proc ::hoopgain::sweep::write {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# NF (as a factor) for each impedance, by one ngspice run
+proc ::hoopgain::sweep::noise_pass {folder name point grid extracted vbe impedances} {
+    if {[llength $impedances] == 1} {
+        # ngspice will not index a vector of one element
+        return [lrange [noise_pass $folder $name $point $grid $extracted $vbe [lrepeat 2 [lindex $impedances 0]]] 0 0]
+    }
+    write [file join $folder $name.sp] [noise_deck $point $grid $extracted $vbe $impedances]
+    return [noise_values [::hoopgain::spice::run $folder $name.sp] [llength $impedances] $name]
+}
+
+# the "point I NF" lines of a noise pass, in order; each index once, each NF a factor of at least 1
+proc ::hoopgain::sweep::noise_values {output count name} {
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^point\s} $line]} {
+            if {![regexp {^point (\d+) (\S+)$} $line -> index value]} { error "noise pass $name: unread line \"$line\"" }
+            if {![string is double -strict $value] || $value != $value || $value < 1.0} {
+                error "noise pass $name: NF of point $index is \"$value\""
+            }
+            if {[dict exists $values $index]} { error "noise pass $name: point $index twice" }
+            dict set values $index $value
+        }
+    }
+    if {[dict size $values] != $count || [lsort -integer [dict keys $values]] ne [lsearch -all [lrepeat $count x] x]} {
+        error "noise pass $name: [dict size $values] NF values for $count impedances"
+    }
+    return [lmap i [lsort -integer [dict keys $values]] { dict get $values $i }]
+}
+
+# source reflection grid of n x n points, half-width h around a centre, inside |gamma| < 0.98
+proc ::hoopgain::sweep::gamma_grid {centre half n} {
+    lassign $centre cr ci
+    set grid {}
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j < $n} {incr j} {
+            set gr [expr {$cr - $half + 2.0 * $half * $i / ($n - 1)}]
+            set gi [expr {$ci - $half + 2.0 * $half * $j / ($n - 1)}]
+            if {hypot($gr, $gi) < 0.98} { lappend grid [list $gr $gi] }
+        }
+    }
+    return $grid
+}
+
+# least NF over a source-impedance grid, refined around the best point; returns
+# a dict of nfmin (factor), gamma_opt, rn (fitted from the last pass) and the number of runs
+proc ::hoopgain::sweep::nf_search {folder point grid extracted vbe} {
+    set centre {0.0 0.0}
+    set half 0.9
+    set best {}
+    set last {}
+    set passes [dict get $grid nf_passes]
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set gammas [gamma_grid $centre $half 7]
+        set impedances [lmap g $gammas { ::hoopgain::twoport::gamma2z $g 50.0 }]
+        set values [noise_pass $folder noise$pass $point $grid $extracted $vbe $impedances]
+        foreach g $gammas z $impedances v $values {
+            if {$best eq {} || $v < [lindex $best 0]} { set best [list $v $g $z] }
+        }
+        set last [list $gammas $impedances $values]
+        set centre [lindex $best 1]
+        set half [expr {$half / 3.0}]
+    }
+    lassign $best fmin gopt zopt
+    set yopt [::hoopgain::twoport::gamma2y $gopt]
+    set num 0.0; set den 0.0
+    foreach g [lindex $last 0] v [lindex $last 2] {
+        set y [::hoopgain::twoport::gamma2y $g]
+        set gs [lindex $y 0]
+        set d2 [expr {([lindex $y 0] - [lindex $yopt 0])**2 + ([lindex $y 1] - [lindex $yopt 1])**2}]
+        set x [expr {$d2 / $gs}]
+        set num [expr {$num + ($v - $fmin) * $x}]
+        set den [expr {$den + $x * $x}]
+    }
+    set rn [expr {$den > 0 ? $num / $den : 0.0}]
+    return [dict create nfmin $fmin gamma_opt $gopt zopt $zopt rn $rn]
+}
+
+# one grid point: bias, two-port figures over the band, NFmin by the source-impedance search
+proc ::hoopgain::sweep::run_point {point grid folder extracted} {
+    file delete -force $folder
+    ::hoopgain::spice::runfolder $folder
+    write [file join $folder bias.sp] [bias_deck $point $grid $extracted]
+    set output [::hoopgain::spice::run $folder bias.sp]
+    set bias [::hoopgain::spice::figures $output {vbe ic nfmin_sp_db rn_sp sopt_re sopt_im}]
+    set ic [dict get $bias ic]
+    set target [expr {[dict get $point ic_ma] * 1e-3}]
+    if {abs($ic - $target) > 1e-3 * $target} {
+        error "[point_id $point]: bias search ended at [format %.4g $ic] A for [format %.4g $target] A"
+    }
+    set sweep [::hoopgain::twoport::readwrdata [file join $folder sp.dat]]
+    set f0 [dict get $grid frequency]
+    set ft_at [dict get $grid ft_frequency]
+    set at_f0 {}; set at_ft {}
+    set ks {}; set mus {}
+    foreach row $sweep {
+        lassign $row f s
+        lappend ks [list $f [::hoopgain::twoport::rollett $s]]
+        lappend mus [list $f [::hoopgain::twoport::mu $s]]
+        if {abs($f - $f0) < 1.0} { set at_f0 $s }
+        if {abs($f - $ft_at) < 1.0} { set at_ft $s }
+    }
+    if {$at_f0 eq {} || $at_ft eq {}} { error "[point_id $point]: the sp sweep misses $f0 or $ft_at Hz" }
+    lassign [::hoopgain::twoport::gmax $at_f0] gain_kind gain
+    set noise [nf_search $folder $point $grid $extracted [dict get $bias vbe]]
+    set temperature [expr {[dict get $grid temperature] + 273.15}]
+    set half {}
+    if {[dict get $point variant] ne "npn13G2" && [dict get $point le] >= [dict get $grid le_half_from]} {
+        set half [list nf_le_half_db [half_nf $point $grid $folder [dict get $noise zopt]]]
+    }
+    set fmin_sp [expr {10 ** ([dict get $bias nfmin_sp_db] / 10.0)}]
+    set fmin_sp290 [expr {1 + ($fmin_sp - 1) * $temperature / 290.0}]
+    return [dict create {*}$point id [point_id $point] vbe [dict get $bias vbe] ic $ic \
+        gain_kind $gain_kind gain_db [expr {10 * log10($gain)}] \
+        k_f0 [::hoopgain::twoport::rollett $at_f0] mu_f0 [::hoopgain::twoport::mu $at_f0] \
+        k_min [::hoopgain::twoport::least $ks] mu_min [::hoopgain::twoport::least $mus] \
+        ft [::hoopgain::twoport::ft $ft_at [lindex [::hoopgain::twoport::s2h $at_ft] 1]] \
+        nfmin_db [expr {10 * log10([dict get $noise nfmin])}] gamma_opt [dict get $noise gamma_opt] \
+        zopt [dict get $noise zopt] rn [dict get $noise rn] \
+        nfmin_sp_db [expr {10 * log10($fmin_sp290)}] \
+        sopt_sp [list [dict get $bias sopt_re] [dict get $bias sopt_im]] rn_sp [dict get $bias rn_sp] {*}$half]
+}
+
+# NF of the same device with half the emitter length at half the current (one mirror reference
+# unchanged), from the source impedance that is optimum for the full device
+proc ::hoopgain::sweep::half_nf {point grid folder zopt} {
+    set le [expr {[dict get $point le] / 2.0}]
+    set halved [dict merge $point [dict create le $le ic_ma [expr {[dict get $point ic_ma] / 2.0}] \
+        cell [cell_name [dict get $point variant] [dict get $point nx] $le]]]
+    set extracted [extracted_path $grid $halved]
+    set sub [file join $folder le_half]
+    ::hoopgain::spice::runfolder $sub
+    write [file join $sub bias.sp] [bias_deck $halved $grid $extracted]
+    set bias [::hoopgain::spice::figures [::hoopgain::spice::run $sub bias.sp] {vbe ic}]
+    set value [noise_pass $sub noise $halved $grid $extracted [dict get $bias vbe] [list $zopt]]
+    return [expr {10 * log10([lindex $value 0])}]
+}
+
+proc ::hoopgain::sweep::extracted_path {grid point} {
+    variable root
+    return [file join $root [dict get $grid extracted] [dict get $point cell].spice]
+}
+
+# worker side: one point by its index, result written beside its runs
+proc ::hoopgain::sweep::work {gridfile index outdir} {
+    set grid [read_grid $gridfile]
+    set point [lindex [points $grid] $index]
+    if {$point eq {}} { error "no point $index in $gridfile" }
+    set folder [file join $outdir [point_id $point]]
+    set result [run_point $point $grid $folder [extracted_path $grid $point]]
+    write [file join $folder result.tcl] "$result\n"
+    return $result
+}
+
+# every point in parallel, each in its own ngspice run folder; returns the results in grid order
+proc ::hoopgain::sweep::run_all {gridfile outdir jobs {only {}}} {
+    variable root
+    set grid [read_grid $gridfile]
+    set all [points $grid]
+    set indices [expr {$only eq {} ? [lsearch -all $all *] : $only}]
+    file mkdir $outdir
+    variable pending $indices
+    variable running 0
+    variable done 0
+    variable failed {}
+    variable total [llength $indices]
+    set command [list [info nameofexecutable] [file join $root hoopgain bin hoopgain] sweep-point $gridfile]
+    proc start {command outdir} {
+        variable pending
+        variable running
+        set index [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+        set channel [open |[list {*}$command $index $outdir 2>@1] r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list ::hoopgain::sweep::finish $channel $index $command $outdir]
+        incr running
+    }
+    proc finish {channel index command outdir} {
+        variable pending
+        variable running
+        variable done
+        variable failed
+        variable total
+        variable log
+        append log($index) [read $channel]
+        if {![eof $channel]} return
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel}]} { lappend failed $index }
+        incr running -1
+        incr done
+        puts stderr "sweep: $done/$total points, [llength $failed] failed"
+        if {[llength $pending]} { start $command $outdir }
+        if {$running == 0} { set ::hoopgain::sweep::finished 1 }
+    }
+    variable log
+    array unset log
+    for {set k 0} {$k < $jobs && [llength $pending]} {incr k} { start $command $outdir }
+    if {$running > 0} { vwait ::hoopgain::sweep::finished }
+    set results {}
+    foreach index $indices {
+        set point [lindex $all $index]
+        set path [file join $outdir [point_id $point] result.tcl]
+        if {$index in $failed || ![file exists $path]} {
+            lappend results [dict create {*}$point id [point_id $point] error [string trim [lindex [split [string trim $log($index)] \n] end]]]
+            continue
+        }
+        set f [open $path]; lappend results [string trim [read $f]]; close $f
+    }
+    return $results
+}
+
+# the model's stated range; points outside it are marked, not ranked
+proc ::hoopgain::sweep::valid {result} {
+    dict with result {}
+    if {$variant eq "npn13G2"} {
+        if {$ic_ma >= 3.0 * $nx} { return "out: Ic >= 3 mA x Nx" }
+        if {$vbe < 0.65 || $vbe > 0.96} { return "out: VBE [format %.3f $vbe] V" }
+    }
+    return ok
+}
+
+proc ::hoopgain::sweep::table {results header} {
+    set columns {variant nx le ic_ma wrap vbe_v gain_kind gain_db k_24g mu_24g k_min k_min_ghz mu_min
+        mu_min_ghz ft_ghz nfmin_db gamma_opt_mag gamma_opt_deg zopt_r zopt_x rn_ohm nfmin_sp_db
+        nf_le_half_db valid}
+    set lines [list "# $header" [join $columns \t]]
+    foreach result $results {
+        if {[dict exists $result error]} {
+            dict with result {}
+            lappend lines [join [list $variant $nx $le $ic_ma $wrap {*}[lrepeat 18 -] "error: $error"] \t]
+            continue
+        }
+        dict with result {}
+        lassign $gamma_opt gr gi
+        lassign $zopt zr zx
+        lassign $k_min kf kv
+        lassign $mu_min mf mv
+        set half [expr {[dict exists $result nf_le_half_db] ? [format %.3f $nf_le_half_db] : "-"}]
+        lappend lines [join [list $variant $nx $le $ic_ma $wrap [format %.4f $vbe] $gain_kind \
+            [format %.2f $gain_db] [format %.3f $k_f0] [format %.3f $mu_f0] [format %.3f $kv] \
+            [format %g [expr {$kf / 1e9}]] [format %.3f $mv] [format %g [expr {$mf / 1e9}]] \
+            [format %.1f [expr {$ft / 1e9}]] [format %.3f $nfmin_db] [format %.3f [expr {hypot($gr, $gi)}]] \
+            [format %.1f [expr {atan2($gi, $gr) * 180 / acos(-1)}]] [format %.1f $zr] [format %.1f $zx] \
+            [format %.1f $rn] [format %.3f $nfmin_sp_db] $half [valid $result]] \t]
+    }
+    return [join $lines \n]\n
+}
+
+package provide hoopgain::sweep 0.1
