@@ -11,7 +11,7 @@ PROBES := ext_spiral ext_hbt
 EXTRACTED := lna24_s1 ext_spiral ext_hbt
 KPEX := build/venv/kpex/bin/kpex
 
-.PHONY: all lna netlists layouts extract kpex legal-spirals test deps lock clean
+.PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark test deps lock clean
 all: lna
 
 deps:
@@ -52,6 +52,16 @@ build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice tools/extract/ex
 # the legal spiral set, written to doc/legal_spirals.*; not part of CI
 legal-spirals:
 	bash tools/spirals/legal_set.sh
+
+# step 1: the drawn HBT candidates, their sweep into doc/step1_devices.tsv, and the sweep's benchmark;
+# none of these is part of CI
+devices: $(KPEX)
+	bash tools/devices/device_set.sh
+step1-table:
+	tclsh hoopgain/bin/hoopgain sweep designs/lna24/sweep/step1.grid -jobs 6 -out build/sweep -table build/sweep/table.tsv
+	cp build/sweep/table.tsv doc/step1_devices.tsv
+benchmark:
+	bash tools/sweep/benchmark.sh designs/lna24/sweep/step1.grid 4
 
 lna: deps netlists layouts extract
 	signoff run signoff/lna24.toml

@@ -33,12 +33,15 @@ entry reads 'open' and names the step that will.
      - A 50 ohm source heated to the corner temperature reads NF low by up to 0.5 dB at 85 C.
      - high
      - Noiseless source resistors and NF referred to 290 K.
-     - open: step 2a (resistive DUT at 85 C)
+     - partly: the device sweeps use noiseless source and load resistors and refer NF to 290 K, and ngspice's
+       sp noise is referred from the deck temperature to 290 K (doc/step1_devices.md); the resistive DUT at
+       85 C is open (step 2a)
    * - R4
      - input_le_half cannot be built on npn13G2 (le fixed by DRC and ignored by the model).
      - medium
      - Step 1 tabulates npn13G2L and npn13G2V at le >= 2 um with NF at le/2; Q1 chosen on merit.
-     - open: step 1; stage 1 uses npn13G2 for now (doc/lna24_s1_first_cut.md)
+     - the nf_le_half_db column of doc/step1_devices.tsv; the tables favour npn13G2L Nx 4 le 2.5 um, whose NF
+       rises by 0.37 dB at le/2; the fault itself is open (step 3)
    * - R5
      - CACE tokens left in the decks make every signoff bench fail.
      - high
@@ -96,7 +99,8 @@ entry reads 'open' and names the step that will.
      - `size` reads tables that exist only in build/.
      - high
      - `size` reads committed tables; CI re-simulates a few rows.
-     - open: steps 1 and 3
+     - partly: doc/step1_devices.tsv is committed with its run, and tests/step1_rows.test re-simulates three
+       rows in CI; `size` is open (step 3)
    * - R16
      - The extracted netlist has no wire inductance, though Le is about 30 pH.
      - high

@@ -77,6 +77,13 @@ test valid-2 {VBE just outside the stated range, below and above} -body {
         [::hoopgain::sweep::valid [dict merge $base {vbe 0.65}]]
 } -result {{out: VBE 0.649 V} {out: VBE 0.961 V} ok}
 
+test valid-3 {high injection: fT just under and just over 0.7 of the peak, above and below the peak current} -body {
+    set base {variant npn13G2V nx 1 le 2 vbe 0.9 ic_ma 1.6}
+    list [::hoopgain::sweep::valid [dict merge $base {ft 69.9e9}] {100e9 0.8}] \
+        [::hoopgain::sweep::valid [dict merge $base {ft 70.1e9}] {100e9 0.8}] \
+        [::hoopgain::sweep::valid [dict merge $base {ft 50e9}] {100e9 2.26}]
+} -result {{out: fT below 0.7 of its peak (high injection)} ok ok}
+
 # the two NFmin methods on one point: source-impedance sweep against ngspice's sp noise referred to 290 K
 test nfmin-1 {npn13G2 Nx 2 at 1.6 mA, bare: the two methods within 0.2 dB, Rn within 15%} -body {
     set grid [::hoopgain::sweep::read_grid $::gridfile]

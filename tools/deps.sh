@@ -7,6 +7,7 @@ command -v tclsh >/dev/null || need+=(tcl)
 command -v rsync >/dev/null || need+=(rsync)
 echo 'package require math::complexnumbers' | tclsh >/dev/null 2>&1 || need+=(tcllib)
 command -v make >/dev/null || need+=(make)
+command -v jq >/dev/null || need+=(jq)
 echo 'package require tcltest 2' | tclsh >/dev/null 2>&1 || need+=(tcl)
 if [ ${#need[@]} -gt 0 ]; then
   apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need[@]}"
