@@ -83,6 +83,16 @@ test extract-s1 {lna24_s1: schematic names, every device, the RF wires and CT ta
         [string match C1* [lindex [dict get $cards XCT] 0]]
 } -result {{XCB XCT XCX XQ1 XQ2 XT1} C1 IN {RW1_1 RW1_2 RW2 RW3 RW4} 1}
 
+test extract-inductor2 {a one-turn inductor2, which the kit's deck names 'inductor'} -body {
+    set cell inductor2_w4_s2p1_d60_n1
+    file mkdir [file join $::runs drawn]
+    set gds [file join $::runs drawn $cell.gds]
+    exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] klayout -zz -rd cell=$cell \
+        -rd kind=inductor2 -rd w=4 -rd s=2.1 -rd d=60 -rd nr_r=1 -rd out=$gds -r [file join $::root tools spirals draw_spiral.py] 2>@1
+    set cards [read_netlist [extract_into $cell -gds $gds -schematic [file join $::runs drawn $cell.spice]]]
+    list [dict get $cards XT1] [llength [lsearch -all [dict keys $cards] CS*]]
+} -match glob -result {{LA LB VSS inductor2 w=4e-06 s=2.1e-06 d=6* nr_r=1} 2}
+
 # inputs that must fail, on copies of the ext_spiral work folder; no netlist may be left behind
 proc assemble_copy {name edit args} {
     set work [file join $::runs fault_$name]

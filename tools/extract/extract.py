@@ -472,6 +472,9 @@ def parse_devices(lines, cell, path, layout):
         if not plain:
             fail(f'{path}: unreadable device line: {line}')
         model = plain[-1]
+        if model.lower() == 'inductor':
+            # the kit's deck names inductor2 'inductor'
+            model = 'inductor2'
         nets = [n.replace('\\', '') for n in plain[:-1]]
         if model.lower() not in DEVICES:
             fail(f'{path}: device class {model} is not handled: {line}')

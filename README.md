@@ -8,4 +8,4 @@ A Tcl sizing tool for RF blocks on IHP SG13G2 (ngspice 45, xschem 3.4, KLayout 0
 
 PDK_ROOT must name the folder that holds the ihp-sg13g2 kit; the Makefile sets PDK=ihp-sg13g2 for ngspice and the kit's tools. `make deps` installs the Debian packages that the project uses and the machine lacks, and `make kpex` makes the Python 3.12 venv with klayout-pex (KPEX) in build/venv/kpex (Python 3.12 from PATH or from pyenv). The extractor runs under `$PYTHON_EXE`, or `python3`, with the klayout module.
 
-The project needs the machine's `signoff` command; only a last line of SIGNOFF PASS is signed off. Open items are in signoff/pending. The lock check compares signoff/lna24.limits.toml with ../shared/lock; in a clone that has no ../shared beside it, that check reads N/A.
+The project needs the machine's `signoff` command; only a last line of SIGNOFF PASS is signed off. Open items are in signoff/pending. signoff's lock check compares signoff/lna24.limits.toml with the locked copy that lies beside the clone; in a clone without that copy, the check reads N/A.

@@ -3,29 +3,62 @@
 
 Each geometry of the grid was drawn alone by tools/spirals/draw_spiral.py (the SG13_dev PCell, its pins
 labelled in the top cell, a ptap1 tie labelled VSS beside it) and run through the kit's KLayout DRC and LVS with
-`signoff run signoff/spiral_set.toml -D cell=NAME --only drc,lvs -j 1`. The run was `KINDS="inductor3:2 inductor2:1 inductor2:2 inductor3:3" WIDTHS="4" SPACES="2.1" DIAMETERS="40 100" tools/spirals/legal_set.sh -j 4`, started
-Tue Dec 22 18:41:25 UTC 2026 with signoff 1.6c, and took 1 minutes. Density and antenna rules were not run; nothing was
+`signoff run signoff/spiral_set.toml -D cell=NAME -D ports="..." --only drc,lvs -v -j 1`. The run was `tools/spirals/legal_set.sh -j 4`, started
+Tue Dec 22 19:38:40 UTC 2026 with signoff 1.6c, and took 35 minutes. Density and antenna rules were not run; nothing was
 simulated. Every row is in legal_spirals.tsv.
 
-The grid is inductor3 with nr_r 2 and inductor2 with nr_r 1, 2, 3; w 4 um; s 2.1 um; d 40, 100 um:
-8 geometries. Of these, 3 ask for a d under the least one that the PCell draws
+The grid is inductor2 with nr_r 1, 2, 3 and inductor3 with nr_r 2, 3, 4; w 2, 4, 5, 6, 8, 10 um; s 2.1, 3, 4 um; d 40, 60, 100, 150, 200 um:
+540 geometries. Of these, 192 ask for a d under the least one that the PCell draws
 for their w, s and nr_r (the PCell then silently draws its least d), so they were not drawn.
+The planned grid also had w 3 um and d 250 um; they were left out to keep the run near 40 minutes on 4 cores.
 
 | drawn | DRC passes | LVS passes | both pass | signoff could not run |
 | ---: | ---: | ---: | ---: | ---: |
-| 5 | 4 | 4 | 4 | 0 |
+| 348 | 304 | 304 | 304 | 0 |
 
 ## Passing geometries
 
 Each entry lists the s (um) at which that w and d pass both DRC and LVS; - means none of the drawn ones pass,
 and a blank means no geometry was drawn there (d under the PCell's least d).
 
-| kind | nr_r | w (um) | d 40 | d 100 |
-| --- | ---: | ---: | --- | --- |
-| inductor3 | 2 | 4 |  | 2.1 |
-| inductor2 | 1 | 4 | 2.1 | 2.1 |
-| inductor2 | 2 | 4 |  | 2.1 |
-| inductor3 | 3 | 4 |  | - |
+| kind | nr_r | w (um) | d 40 | d 60 | d 100 | d 150 | d 200 |
+| --- | ---: | ---: | --- | --- | --- | --- | --- |
+| inductor2 | 1 | 2 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 1 | 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 1 | 5 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 1 | 6 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 1 | 8 |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 1 | 10 |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 2 | 2 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 2 | 4 |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 2 | 5 |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 2 | 6 |  | 2.1 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 2 | 8 |  |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 2 | 10 |  |  | 2.1 3 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 3 | 2 |  | 2.1 3 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 3 | 4 |  |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 3 | 5 |  |  | 2.1 3 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 3 | 6 |  |  | 2.1 | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 3 | 8 |  |  |  | 2.1 3 4 | 2.1 3 4 |
+| inductor2 | 3 | 10 |  |  |  |  | 2.1 3 4 |
+| inductor3 | 2 | 2 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 2 | 4 |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 2 | 5 |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 2 | 6 |  | 2.1 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 2 | 8 |  |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 2 | 10 |  |  | 2.1 3 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 3 | 2 |  | - | - | - | - |
+| inductor3 | 3 | 4 |  |  | - | - | - |
+| inductor3 | 3 | 5 |  |  | - | - | - |
+| inductor3 | 3 | 6 |  |  | - | - | - |
+| inductor3 | 3 | 8 |  |  |  | - | - |
+| inductor3 | 3 | 10 |  |  |  |  | - |
+| inductor3 | 4 | 2 |  | 2.1 3 | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 4 | 4 |  |  | 2.1 3 4 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 4 | 5 |  |  | 2.1 3 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 4 | 6 |  |  | 2.1 | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 4 | 8 |  |  |  | 2.1 3 4 | 2.1 3 4 |
+| inductor3 | 4 | 10 |  |  |  |  | 2.1 3 4 |
 
 ## Sizes that the LVS extracted
 
@@ -35,17 +68,27 @@ geometries that the deck extracted.
 
 | size | LVS passes: least | LVS passes: most | all extracted: least | all extracted: most |
 | --- | ---: | ---: | ---: | ---: |
-| w | +0.000 | +0.000 | -0.436 | +0.000 |
-| s | -0.003 | +0.000 | -2.100 | +0.000 |
-| d | +0.000 | +0.026 | +0.000 | +11.056 |
+| w | +0.000 | +0.000 | -2.915 | +0.000 |
+| s | -0.007 | +0.000 | -4.000 | +0.000 |
+| d | +0.000 | +0.102 | +0.000 | +26.870 |
 
 | d asked (um) | d extracted where LVS passed (um) |
 | ---: | --- |
-| 40 | 40 |
-| 100 | 100 to 100.026 |
+| 40 | 40 to 40.024 |
+| 60 | 60 to 60.078 |
+| 100 | 100 to 100.102 |
+| 150 | 150 to 150.102 |
+| 200 | 200 to 200.102 |
 
 ## Failing DRC rules
 
 | rule | geometries |
 | --- | ---: |
-| TM2.b | 1 |
+| TM2.a | 4 |
+| TM2.b | 44 |
+
+## LVS failures
+
+| kind | nr_r | geometries | extracted s (um) |
+| --- | ---: | ---: | --- |
+| inductor3 | 3 | 44 | 0 |

@@ -18,9 +18,10 @@ Q-band CMOS Low-Noise Amplifiers for Wireless Communication and Astronomical Rec
   size tried, from the measured legal set (w 2, 4 or 6 um at s 2.1 um, 2 turns).
 - First model (models/spirals.lib): current-sheet total L(LA-LB) = 2.18 nH, halves Lh = 0.68 nH with k = 0.6.
 - Substrate capacitance of T1's metal: area nr_r x 3.3137 x davg x w = 5,570 um2 at 3.3 aF/um2
-  (eps 4.1 over about 11 um) gives 18.4 fF, taken as half at each end in the bench.
-- Without a tuning capacitor, the stage-1 gain peaked at 42 GHz (tt, schematic level, a sweep of 2-80 GHz run in
-  this session): Cp1 at Q1's collector was smaller than estimated. A swept capacitor at C1 (30, 60, 90 and 120 fF)
+  (eps 4.1 over about 11 um) gives 18.4 fF, taken as half at each end in the bench. The own extraction adds the
+  fringe of the winding's outline and states 61.4 fF (doc/extraction.md); the bench still uses 18.4 fF.
+- Without a tuning capacitor, the stage-1 gain peaked at 42 GHz (tt, schematic level, a sweep of 2-80 GHz run
+  when stage 1 was first drawn): Cp1 at Q1's collector was smaller than estimated. A swept capacitor at C1 (30, 60, 90 and 120 fF)
   put the peak at 24 GHz near 60 fF. So CT is a cmim of 6.3 um x 6.3 um (39.7 um2 x 1.5 fF/um2, about 60 fF).
 
 ## Bypass capacitors
