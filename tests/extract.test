@@ -25,7 +25,7 @@ proc read_netlist {path} {
     set cards [dict create]
     foreach line [split $text \n] {
         if {[regexp {^([RC]\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name a b value]} {
-            dict set cards $name [list [list $a $b] [::hoopgain::units::parse $value]]
+            dict set cards $name [list [list $a $b] [::hoopgain::units::spice $value]]
         } elseif {[regexp {^(X\S+)\s+(.*)$} $line -> name rest]} {
             dict set cards $name $rest
         }

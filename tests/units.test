@@ -19,4 +19,20 @@ test units-10 {round trip at boundaries} -body {
     foreach v {1e-15 9.999e-13 1e-3 999.9 1e3 0.9999} { lappend out [expr {abs([parse [fmt $v]] - $v) <= 1e-4 * abs($v)}] }
     set out } -result {1 1 1 1 1 1}
 test units-11 {capital M is mega, small m milli} -body { expr {[parse 1M] / [parse 1m]} } -result 1000000000.0
+test units-11 {underflow and overflow fail} -body {
+    list [catch {parse 1e-400} a] $a [catch {parse 1e400} b] $b [catch {parse 1e-310} c]
+} -result {1 {out of range: "1e-400"} 1 {out of range: "1e400"} 1}
+test units-12 {a zero stays a zero} -body { list [parse 0] [parse 0.0e-400] } -result {0.0 0.0}
+test units-13 {an unknown unit asked for fails} -body { parse 5 furlongs } -returnCodes error -result {unknown unit "furlongs"}
+test units-14 {SPICE form: M and m are milli, MEG and meg mega} -body {
+    list [::hoopgain::units::spice 5M] [::hoopgain::units::spice 5m] [::hoopgain::units::spice 2MEG] \
+        [::hoopgain::units::spice 2meg] [::hoopgain::units::spice 1.5e-3]
+} -result {0.005 0.005 2000000.0 2000000.0 0.0015}
+test units-15 {SPICE form: garbled, nan and a unit word fail} -body {
+    list [catch {::hoopgain::units::spice nan}] [catch {::hoopgain::units::spice 5mV}] [catch {::hoopgain::units::spice {}}]
+} -result {1 1 1}
+test units-16 {rounding before the prefix, on both sides of the edge} -body {
+    list [fmt 999.96] [fmt 999.94] [fmt 0.99996] [fmt 0.99994] [fmt -999.96 Hz]
+} -result {1k 999.9 1 999.9m -1kHz}
+
 cleanupTests

@@ -51,7 +51,7 @@ proc ::hoopgain::spice::figures {text names} {
             if {[dict exists $found $n]} {
                 return -code error -errorcode {HOOPGAIN SPICE} "figure $n printed twice"
             }
-            if {[catch {::hoopgain::units::parse $v} num]} {
+            if {[catch {::hoopgain::units::spice $v} num]} {
                 return -code error -errorcode {HOOPGAIN SPICE} "figure $n is not a number: \"$v\""
             }
             dict set found $n $num
