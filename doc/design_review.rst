@@ -18,8 +18,9 @@ entry reads 'open' and names the step that will.
      - Equation 3.7 as printed has Cp1 where the roots of equation 3.5 have Cp2; tuned by it, stage 1
        resonates at 24 sqrt(Cp1/Cp2) GHz.
      - high
-     - Derived roots in code, printed form only in a test.
-     - open: step 2a (equations and their proofs against ngspice)
+     - Derived roots in code, printed form only in a test (doc/erratum_eq3_7.md).
+     - tests/network_proofs.test: the roots meet the ngspice abs(Zx) peak within 0.0002% for Cp1 != Cp2 and
+       Cp1 = Cp2; the printed form misses by 42-73% where Cp1 != Cp2
    * - R2
      - No extractor gives a netlist that signoff accepts for a cell with a spiral: KPEX stops on
        inductor3, and Magic alone finds one unconnected emitter and swaps le and we.
@@ -32,10 +33,12 @@ entry reads 'open' and names the step that will.
    * - R3
      - A 50 ohm source heated to the corner temperature reads NF low by up to 0.5 dB at 85 C.
      - high
-     - Noiseless source resistors and NF referred to 290 K.
-     - partly: the device sweeps use noiseless source and load resistors and refer NF to 290 K, and ngspice's
-       sp noise is referred from the deck temperature to 290 K (doc/step1_devices.md); the resistive DUT at
-       85 C is open (step 2a)
+     - Noiseless source resistors and NF referred to 290 K, one formula for every bench
+       (hoopgain::network nfcontrol).
+     - the device sweeps use noiseless source and load resistors and refer NF to 290 K, and ngspice's
+       sp noise is referred from the deck temperature to 290 K (doc/step1_devices.md); tests/network_proofs.test
+       reads a 50 ohm series resistor at 85 C within 0.00001 dB of its hand NF through the shared formula,
+       and shows the noisy source reading 0.48 dB low
    * - R4
      - input_le_half cannot be built on npn13G2 (le fixed by DRC and ignored by the model).
      - medium

@@ -1,10 +1,9 @@
 package require Tcl 8.6
 package require hoopgain::spice
 package require hoopgain::twoport
+package require hoopgain::network
 namespace eval ::hoopgain::sweep {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable boltzmann 1.380649e-23
-    variable t0 290.0
 }
 
 # grid file: a Tcl dict
@@ -126,8 +125,6 @@ echo "sopt_im = $&sopt_im"
 
 # .noise at the frequency for each source impedance; prints "point I NF" lines
 proc ::hoopgain::sweep::noise_deck {point grid extracted vbe impedances} {
-    variable boltzmann
-    variable t0
     set f0 [dict get $grid frequency]
     set omega [expr {2 * acos(-1) * $f0}]
     set rs {}; set ls {}; set cs {}
@@ -149,7 +146,7 @@ proc ::hoopgain::sweep::noise_deck {point grid extracted vbe impedances} {
     append deck "VC vc 0 dc [dict get $grid vce]\nLC vc c 1u\nCB2 c o 1u\nRL o 0 50 noisy=0\n"
     append deck ".control\n"
     append deck "compose rlist values $rs\ncompose llist values $ls\ncompose clist values $cs\n"
-    append deck [string map [list @F0 $f0 @KT0 [expr {4 * $boltzmann * $t0}]] {let n = length(rlist)
+    append deck [string map [list @F0 $f0 @NF [::hoopgain::network::nfcontrol r]] {let n = length(rlist)
 let i = 0
 while i < n
   let r = rlist[i]
@@ -159,7 +156,7 @@ while i < n
   alter ls = lval
   alter cs = cval
   noise v(o) vs lin 1 @F0 @F0
-  let nf = 1 + inoise_spectrum^2 / (@KT0 * r)
+  @NF
   echo "point $&i $&nf"
   destroy all
   let i = i + 1
