@@ -1,4 +1,12 @@
+import os
+import sys
+
 import pya
+
+# the drawing helpers in tools/layout, found from this script or from the project root
+here = os.path.dirname(os.path.abspath(globals().get('__file__', '')))
+sys.path[:0] = [os.path.join(here, '..', '..', '..', 'tools', 'layout'), os.path.join(os.getcwd(), 'tools', 'layout')]
+from drawing import PIN, Drawing, snap
 
 # sizes (um)
 IND_W = 4.0        # spiral trace width
@@ -23,144 +31,68 @@ PAD_H = 5.0
 PIN_STUB = 8.0     # length of the IN / OUT TopMetal1 stubs beyond the pads
 GND_W = 4.0        # Metal5 ground strap width
 
-# kit layers
-L = {
-    'Activ': (1, 0), 'M1': (8, 0), 'M2': (10, 0), 'M3': (30, 0), 'M4': (50, 0),
-    'M5': (67, 0), 'TM1': (126, 0), 'TM2': (134, 0),
-    'V1': (19, 0), 'V2': (29, 0), 'V3': (49, 0), 'V4': (66, 0),
-    'TV1': (125, 0), 'TV2': (133, 0),
-}
-TEXT = {'M1': (8, 25), 'M2': (10, 25), 'M5': (67, 25), 'TM1': (126, 25), 'TM2': (134, 25)}
-METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1', 'TM2']
-# via above METALS[i]: (layer, size, space, margin inside the pad)
-# Via1..Via4 arrays over 3 x 3 need 0.29 um space (V*.b1); 0.31 is used.
-VIAS = [('V1', 0.19, 0.31, 0.10), ('V2', 0.19, 0.31, 0.10), ('V3', 0.19, 0.31, 0.10),
-        ('V4', 0.19, 0.31, 0.10), ('TV1', 0.42, 0.42, 0.50), ('TV2', 0.90, 1.06, 0.60)]
-
 out = globals().get('out', 'build/gds/lna24_s1.gds')
 
-layout = pya.Layout()
-layout.technology_name = 'sg13g2'
-layout.dbu = 0.001
-top = layout.create_cell('lna24_s1')
-LIB = 'SG13_dev'
-
-
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def box(x0, y0, x1, y1):
-    return pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-
-
-def rect(layer, x0, y0, x1, y1):
-    shape = box(x0, y0, x1, y1)
-    top.shapes(layout.layer(*L[layer])).insert(shape)
-    return shape
-
-
-# RF wires are flush-ended paths; the project's extractor reads them as resistors.
-def wire(layer, points, width=RF_W):
-    path = pya.DPath([pya.DPoint(snap(x), snap(y)) for x, y in points], width, 0, 0)
-    top.shapes(layout.layer(*L[layer])).insert(path)
-    return path
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*TEXT[layer])).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
-
-
-def vias(i, x0, y0, x1, y1):
-    name, size, space, margin = VIAS[i]
-    pitch = size + space + 0.02
-    nx = max(1, int((x1 - x0 - 2 * margin - size) / pitch) + 1)
-    ny = max(1, int((y1 - y0 - 2 * margin - size) / pitch) + 1)
-    sx = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
-    sy = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
-    for ix in range(nx):
-        for iy in range(ny):
-            vx, vy = snap(sx + ix * pitch), snap(sy + iy * pitch)
-            rect(name, vx, vy, vx + size, vy + size)
-
-
-def stack(lo, hi, x0, y0, x1, y1):
-    i0, i1 = METALS.index(lo), METALS.index(hi)
-    for i in range(i0, i1 + 1):
-        rect(METALS[i], x0, y0, x1, y1)
-    for i in range(i0, i1):
-        vias(i, x0, y0, x1, y1)
-    return box(x0, y0, x1, y1)
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x), snap(y)))))
-
-
-def boxes(cell, layer):
-    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-    return [p.bbox().to_dtype(layout.dbu) for p in region.each_merged()]
-
+drawing = Drawing('lna24_s1')
 
 # devices
-ind = layout.create_cell('inductor3', LIB, {'w': f'{IND_W}u', 's': f'{IND_S}u', 'd': f'{IND_D}u',
-                                            'nr_r': IND_NR})
-npn = layout.create_cell('npn13G2', LIB, {'Nx': Q_NX})
-cx = layout.create_cell('cmim', LIB, {'w': f'{CX_W}u', 'l': f'{CX_W}u'})
-cb = layout.create_cell('cmim', LIB, {'w': f'{CB_W}u', 'l': f'{CB_W}u'})
-ct = layout.create_cell('cmim', LIB, {'w': f'{CT_W}u', 'l': f'{CT_W}u'})
-tap = layout.create_cell('ptap1', LIB, {'w': f'{TAP_W}u', 'l': f'{TAP_W}u'})
+ind = drawing.pcell('inductor3', {'w': f'{IND_W}u', 's': f'{IND_S}u', 'd': f'{IND_D}u', 'nr_r': IND_NR})
+npn = drawing.pcell('npn13G2', {'Nx': Q_NX})
+cx = drawing.pcell('cmim', {'w': f'{CX_W}u', 'l': f'{CX_W}u'})
+cb = drawing.pcell('cmim', {'w': f'{CB_W}u', 'l': f'{CB_W}u'})
+ct = drawing.pcell('cmim', {'w': f'{CT_W}u', 'l': f'{CT_W}u'})
+tap = drawing.pcell('ptap1', {'w': f'{TAP_W}u', 'l': f'{TAP_W}u'})
 
 # spiral at the origin, feeds pointing down with their pins at y = -1..1
-place(ind, 0, 0)
+drawing.place(ind, 0, 0)
 ind_box = ind.dbbox()
-la, lb = sorted(boxes(ind, (126, 2)), key=lambda b: b.left)   # TopMetal1 feeds
-lc = boxes(ind, (134, 2))[0]                                  # TopMetal2 centre tap
+la, lb = sorted(drawing.boxes(ind, 'TM1', PIN), key=lambda b: b.left)   # TopMetal1 feeds
+lc = drawing.boxes(ind, 'TM2', PIN)[0]                                   # TopMetal2 centre tap
 
 # HBT terminals, relative to the PCell origin
-m1pins = sorted(boxes(npn, (8, 2)), key=lambda b: b.bottom)
+m1pins = sorted(drawing.boxes(npn, 'M1', PIN), key=lambda b: b.bottom)
 q_b, q_c = m1pins[0], m1pins[1]          # base strip below, collector strip above
-q_e = boxes(npn, (10, 0))[0]             # emitters joined on Metal2
+q_e = drawing.boxes(npn, 'M2')[0]        # emitters joined on Metal2
 q_mid = q_e.center().x
 q1x, q2x = -Q_DX - q_mid, Q_DX - q_mid   # PCell origins
 qy = Q_Y
-place(npn, q1x, qy)
-place(npn, q2x, qy)
+drawing.place(npn, q1x, qy)
+drawing.place(npn, q2x, qy)
 
 # MIMs under the spiral, CX centred, CB under Q2 (top plate TopMetal1, bottom plate Metal5)
 cx_x0 = -CX_W / 2
-place(cx, cx_x0, CAP_TOP - CX_W)
+drawing.place(cx, cx_x0, CAP_TOP - CX_W)
 cb_x0 = max(Q_DX - CB_W / 2, CX_W / 2 + CAP_GAP)
-place(cb, cb_x0, CAP_TOP - CB_W)
-cb_plate = boxes(cb, (126, 0))[0].moved(pya.DVector(snap(cb_x0), snap(CAP_TOP - CB_W)))
+drawing.place(cb, cb_x0, CAP_TOP - CB_W)
+cb_plate = drawing.boxes(cb, 'TM1')[0].moved(pya.DVector(snap(cb_x0), snap(CAP_TOP - CB_W)))
 
 
 # HBT pads
 def collector_pad(qx):
     xc = qx + q_c.center().x
     y0 = qy + q_c.top + 0.5
-    rect('M1', qx + q_c.left, qy + q_c.bottom, qx + q_c.right, y0 + PAD_H)
-    return stack('M1', 'TM1', xc - PAD_W / 2, y0, xc + PAD_W / 2, y0 + PAD_H)
+    drawing.rect('M1', qx + q_c.left, qy + q_c.bottom, qx + q_c.right, y0 + PAD_H)
+    return drawing.stack('M1', 'TM1', xc - PAD_W / 2, y0, xc + PAD_W / 2, y0 + PAD_H)
 
 
 def base_pad(qx):
     xc = qx + q_b.center().x
     y1 = qy + q_b.bottom - 2.5
-    rect('M1', qx + q_b.left, y1 - PAD_H, qx + q_b.right, qy + q_b.top)
-    return stack('M1', 'TM1', xc - PAD_W / 2, y1 - PAD_H, xc + PAD_W / 2, y1)
+    drawing.rect('M1', qx + q_b.left, y1 - PAD_H, qx + q_b.right, qy + q_b.top)
+    return drawing.stack('M1', 'TM1', xc - PAD_W / 2, y1 - PAD_H, xc + PAD_W / 2, y1)
 
 
 def emitter_pad(qx, hi, length=4.0):
     # Metal2 emitters stretched left to a pad that ends 2 um short of the device
     x0, x1 = qx + q_e.left - 2.0 - length, qx + q_e.left - 2.0
     yc = qy + q_e.center().y
-    rect('M2', x0, qy + q_e.bottom, qx + q_e.left, qy + q_e.top)
-    return stack('M2', hi, x0, yc - 2.0, x1, yc + 2.0)
+    drawing.rect('M2', x0, qy + q_e.bottom, qx + q_e.left, qy + q_e.top)
+    return drawing.stack('M2', hi, x0, yc - 2.0, x1, yc + 2.0)
 
 
 def tap_at(x, y, hi='M5'):
-    place(tap, x, y)
-    return stack('M1', hi, x + 0.1, y + 0.1, x + TAP_W - 0.1, y + TAP_W - 0.1)
+    drawing.place(tap, x, y)
+    return drawing.stack('M1', hi, x + 0.1, y + 0.1, x + TAP_W - 0.1, y + TAP_W - 0.1)
 
 
 # Q1: collector -> LA, base -> IN, emitter -> VSS with a ptap1 under the emitter pad
@@ -178,40 +110,40 @@ t2 = tap_at(q2x + npn.dbbox().right + 1.5, qy - TAP_W / 2)
 # The spiral's three wires start at its pin centres, as in designs/probes/ext_spiral.py, so they
 # overlap the feeds by only 1 um, less than their width.
 y_la = la.bottom - 6.0 - RF_W / 2
-wire('TM1', [(la.center().x, la.center().y), (la.center().x, y_la), (q1c.center().x, y_la),
-             (q1c.center().x, q1c.top - LAND)])
+drawing.wire('TM1', [(la.center().x, la.center().y), (la.center().x, y_la), (q1c.center().x, y_la),
+                     (q1c.center().x, q1c.top - LAND)], RF_W)
 y_lb = q2e.center().y
-wire('TM1', [(lb.center().x, lb.center().y), (lb.center().x, y_lb), (q2e.left + LAND, y_lb)])
-tab = stack('TM1', 'TM2', -3.0, CAP_TOP - 1.0, 3.0, CAP_TOP + 5.0)   # on CX's top plate
-wire('TM2', [(lc.center().x, lc.center().y), (lc.center().x, tab.top - LAND)])
-wire('TM1', [(q2b.center().x, q2b.bottom + LAND), (q2b.center().x, cb_plate.top - LAND)])
+drawing.wire('TM1', [(lb.center().x, lb.center().y), (lb.center().x, y_lb), (q2e.left + LAND, y_lb)], RF_W)
+tab = drawing.stack('TM1', 'TM2', -3.0, CAP_TOP - 1.0, 3.0, CAP_TOP + 5.0)   # on CX's top plate
+drawing.wire('TM2', [(lc.center().x, lc.center().y), (lc.center().x, tab.top - LAND)], RF_W)
+drawing.wire('TM1', [(q2b.center().x, q2b.bottom + LAND), (q2b.center().x, cb_plate.top - LAND)], RF_W)
 
 # CT hangs on the LA wire, left of CX; its top plate spans the whole wire width, so that it
 # splits the wire in two
 ct_x0 = cx_x0 - 1.2 - CT_W
 ct_y0 = y_la + RF_W / 2 - CT_W
-place(ct, ct_x0, ct_y0)
+drawing.place(ct, ct_x0, ct_y0)
 
 # IN and OUT stubs on TopMetal1
-rect('TM1', q1b.left - PIN_STUB, q1b.bottom, q1b.right, q1b.top)
-rect('TM1', q2c.left, q2c.bottom, q2c.right + PIN_STUB, q2c.top)
+drawing.rect('TM1', q1b.left - PIN_STUB, q1b.bottom, q1b.right, q1b.top)
+drawing.rect('TM1', q2c.left, q2c.bottom, q2c.right + PIN_STUB, q2c.top)
 
 # ground on Metal5
 cap_m5_top = CAP_TOP + 0.6
 y_g = CAP_TOP - CX_W / 2
-rect('M5', q1e.left, y_g - GND_W / 2, q1e.right, q1e.top)          # Q1 emitter and tap down
-rect('M5', q1e.left, y_g - GND_W / 2, cx_x0, y_g + GND_W / 2)      # into CX's bottom plate
-rect('M5', ct_x0 - 0.6, y_g - GND_W / 2, cx_x0, ct_y0 - 0.6)        # CT bottom plate down
-rect('M5', CX_W / 2, CAP_TOP - CB_W / 2 - GND_W / 2, cb_x0, CAP_TOP - CB_W / 2 + GND_W / 2)
-rect('M5', t2.left, cap_m5_top - 1.0, t2.right, t2.top)            # Q2 tap into CB
+drawing.rect('M5', q1e.left, y_g - GND_W / 2, q1e.right, q1e.top)         # Q1 emitter and tap down
+drawing.rect('M5', q1e.left, y_g - GND_W / 2, cx_x0, y_g + GND_W / 2)     # into CX's bottom plate
+drawing.rect('M5', ct_x0 - 0.6, y_g - GND_W / 2, cx_x0, ct_y0 - 0.6)      # CT bottom plate down
+drawing.rect('M5', CX_W / 2, CAP_TOP - CB_W / 2 - GND_W / 2, cb_x0, CAP_TOP - CB_W / 2 + GND_W / 2)
+drawing.rect('M5', t2.left, cap_m5_top - 1.0, t2.right, t2.top)           # Q2 tap into CB
 
 # pin labels
-label('TM1', 'IN', q1b.left - PIN_STUB / 2, q1b.center().y)
-label('TM1', 'OUT', q2c.right + PIN_STUB / 2, q2c.center().y)
-label('TM1', 'VB2', q2b.center().x, CAP_TOP - CB_W / 2)
-label('M5', 'VSS', (CX_W / 2 + cb_x0) / 2, CAP_TOP - CB_W / 2)
+drawing.label('TM1', 'IN', q1b.left - PIN_STUB / 2, q1b.center().y)
+drawing.label('TM1', 'OUT', q2c.right + PIN_STUB / 2, q2c.center().y)
+drawing.label('TM1', 'VB2', q2b.center().x, CAP_TOP - CB_W / 2)
+drawing.label('M5', 'VSS', (CX_W / 2 + cb_x0) / 2, CAP_TOP - CB_W / 2)
 
-layout.write(out)
-bounds = top.dbbox()
+drawing.write(out)
+bounds = drawing.top.dbbox()
 print(f'lna24_s1: {bounds.width():.2f} x {bounds.height():.2f} um, spiral {ind_box.width():.2f} x '
       f'{ind_box.height():.2f} um -> {out}')
