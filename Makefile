@@ -10,8 +10,9 @@ CELLS := lna24_s1
 PROBES := ext_spiral ext_hbt
 EXTRACTED := lna24_s1 ext_spiral ext_hbt
 KPEX := build/venv/kpex/bin/kpex
+PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark test deps lock clean
+.PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark bench-s1 test deps lock clean
 all: lna
 
 deps:
@@ -63,10 +64,18 @@ step1-table:
 benchmark:
 	bash tools/sweep/benchmark.sh designs/lna24/sweep/step1.grid 4
 
+# run folder of the stage-1 bench; T1's substrate capacitance comes from the extractor's stated value
+bench-s1: build/benches/s1/deck.sp
+build/benches/s1/deck.sp: designs/lna24/benches/s1_bench.sp build/netlists/lna24_s1.spice models/spirals.lib \
+		tools/benches/prepare.tcl tools/benches/spiral_ground.py tools/extract/extract.py
+	@mkdir -p build/benches
+	$(PYTHON) tools/benches/spiral_ground.py build/netlists/lna24_s1.spice lna24_s1 xdut xnoise > build/benches/t1_ground.inc
+	tclsh tools/benches/prepare.tcl $< build/benches/s1 build/netlists/lna24_s1.spice models/spirals.lib build/benches/t1_ground.inc
+
 lna: deps netlists layouts extract
 	signoff run signoff/lna24.toml
 
-test: deps netlists layouts kpex
+test: deps netlists layouts kpex bench-s1
 	tclsh tests/all.tcl
 
 # Copies the locked specification; CI never calls this.

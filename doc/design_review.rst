@@ -151,3 +151,33 @@ entry reads 'open' and names the step that will.
      - medium
      - Time per bench measured on the extracted netlist; a budget line per transient.
      - open: step 4
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - 2.1
+     - The extracted netlist carries wire C and R but no wire inductance; Le of about 30 pH is the order of
+       50 um of wire, so a mistuned input match and wires of 100 um between spirals (about 10 ohm at 24 GHz)
+       pass sign-off.
+     - high
+     - Series inductance from drawn length and width on every RF, bypass and ground-return wire, inserted by
+       the sign-off benches from the wire table; Le sized with its return path (R16, R18, R20).
+     - open: build/extracted/CELL.wires holds each wire's net pieces, R, length and width (doc/extraction.md);
+       the inductance and its insertion are in signoff/pending (hoopgain:wire-inductance)
+   * - 2.2
+     - Shortened sign-off benches step over a narrow K or mu dip, miss the 23 GHz band edge, and cannot find
+       the 1 dB compression point with one tone level.
+     - high
+     - One full form of each bench: 1,181 points over 1-60 GHz, a band sweep holding 23, 24 and 25 GHz,
+       refinement at every K and mu minimum, p1db stepped through compression (R17).
+     - open: no sign-off bench exists yet (signoff/pending, hoopgain:step4-benches); tests/s1_stability.test
+       already runs 1,181 points at 50 MHz on stage 1

@@ -1,40 +1,80 @@
-# lna24_s1 at schematic level (tt, 27 C): collector currents and S21 at 24 GHz held against the hand
-# calculation of doc/lna24_s1_first_cut.md. Window: Ic within 10%; S21 from hand - 5 dB to hand + 1 dB
-# (the hand value is an upper estimate), so a factor of 2 in gain (6 dB) or in current fails either way.
 source [file join [file dirname [info script]] common.tcl]
+package require hoopgain::twoport
 source [file join $::root tests cases s1_hand.tcl]
 
-# s1check FIGURES: the list of figures outside the window (empty when all hold).
-proc s1check {fig} {
+set ::bench [file join $::root build benches s1]
+
+proc s1check {figures} {
     global hand
     set bad {}
     foreach n {ic1 ic2} {
-        set v [dict get $fig $n]
-        if {abs($v - $hand(ic_a)) > $hand(ic_tol) * $hand(ic_a)} { lappend bad $n }
+        if {abs([dict get $figures $n] - $hand(ic_a)) > $hand(ic_tol) * $hand(ic_a)} { lappend bad $n }
     }
-    set s [dict get $fig s21_db_24g]
+    set s [dict get $figures s21_db_24g]
     if {$s < $hand(s21_db) - $hand(s21_lo) || $s > $hand(s21_db) + $hand(s21_hi)} { lappend bad s21_db_24g }
+    foreach n {vce1 vce2} {
+        if {[dict get $figures $n] >= $hand(bvceo)} { lappend bad $n }
+    }
+    foreach n {vbc1 vbc2} {
+        if {[dict get $figures $n] >= 0} { lappend bad $n }
+    }
     return $bad
 }
 
-test s1check-1 {inside the window} -body { s1check {ic1 1.62e-3 ic2 1.58e-3 s21_db_24g 12.8} } -result {}
-test s1check-2 {S21 just past the upper edge} -body { s1check {ic1 1.6e-3 ic2 1.6e-3 s21_db_24g 15.95} } -result s21_db_24g
-test s1check-3 {S21 just past the lower edge} -body { s1check {ic1 1.6e-3 ic2 1.6e-3 s21_db_24g 9.85} } -result s21_db_24g
-test s1check-4 {current just past +10%, Q1 then Q2} -body { list [s1check {ic1 1.77e-3 ic2 1.6e-3 s21_db_24g 12.8}] [s1check {ic1 1.6e-3 ic2 1.77e-3 s21_db_24g 12.8}] } -result {ic1 ic2}
-test s1check-5 {current just past -10%} -body { s1check {ic1 1.43e-3 ic2 1.6e-3 s21_db_24g 12.8} } -result ic1
+set ::good {ic1 1.6e-3 ic2 1.6e-3 s21_db_24g 12.8 vce1 1.2 vce2 1.25 vbc1 -0.25 vbc2 -0.3}
+test s1check-1 {inside the window} -body { s1check $::good } -result {}
+test s1check-2 {S21 just past the upper and the lower edge} -body {
+    list [s1check [dict merge $::good {s21_db_24g 15.95}]] [s1check [dict merge $::good {s21_db_24g 9.85}]]
+} -result {s21_db_24g s21_db_24g}
+test s1check-3 {current just past +10% and -10%, Q1 then Q2} -body {
+    set up [expr {1.101 * $hand(ic_a)}]
+    set down [expr {0.899 * $hand(ic_a)}]
+    list [s1check [dict merge $::good [list ic1 $up]]] [s1check [dict merge $::good [list ic2 $down]]]
+} -result {ic1 ic2}
+test s1check-4 {VCE at BVCEO, and a forward internal VBC, in either device} -body {
+    list [s1check [dict merge $::good {vce2 1.4}]] [s1check [dict merge $::good {vce1 1.4}]] \
+        [s1check [dict merge $::good {vbc1 0.001}]] [s1check [dict merge $::good {vbc2 0.0}]]
+} -result {vce2 vce1 vbc1 vbc2}
 
-test s1-sim {schematic run: Ic1, Ic2 and S21 at 24 GHz within the hand window} -setup {
-    set net [file join $::root build netlists lna24_s1.spice]
-    if {![file exists $net]} { error "netlist missing: $net (make netlists)" }
-    set d [::hoopgain::spice::runfolder [file join $::root build tests s1_schematic]]
-    file copy -force $net [file join $d lna24_s1.spice]
-    set f [open [file join $::root designs lna24 benches s1_schematic.sp]]; set deck [read $f]; close $f
-    set deck [string map [list ../../models/spirals.lib [file join $::root models spirals.lib]] $deck]
-    set f [open [file join $d deck.sp] w]; puts -nonewline $f $deck; close $f
-} -body {
-    set out [::hoopgain::spice::run $d deck.sp]
-    set fig [::hoopgain::spice::figures $out {ic1 ic2 s21_db_24g}]
-    puts "s1 figures: $fig"
-    s1check $fig
+proc run_bench {folder} {
+    if {![file exists [file join $folder deck.sp]]} { error "bench folder missing: $folder (make bench-s1)" }
+    set output [::hoopgain::spice::run $folder deck.sp]
+    ::hoopgain::spice::figures $output {ic1 ic2 vce1 vce2 vbc1 vbc2 s21_db_24g nf_db nf_sp_db nfmin_sp_db}
+}
+
+test s1-sim {schematic run at 2.5 V: currents, S21 at 24 GHz, VCE under BVCEO, no forward VBC} -body {
+    set ::figures [run_bench $::bench]
+    puts "s1 figures: $::figures"
+    s1check $::figures
 } -result {}
+
+test s1-nf {NF at 24 GHz from a noiseless 50 ohm source against ngspice's sp noise referred to 290 K} -body {
+    set temperature 300.15
+    set f_sp [expr {10 ** ([dict get $::figures nf_sp_db] / 10.0)}]
+    set referred [expr {10 * log10(1 + ($f_sp - 1) * $temperature / 290.0)}]
+    puts "s1 NF: .noise [format %.3f [dict get $::figures nf_db]] dB, sp noise referred to 290 K [format %.3f $referred] dB"
+    expr {abs([dict get $::figures nf_db] - $referred) < 0.05}
+} -result 1
+
+proc mu_over {path} {
+    lmap row [::hoopgain::twoport::readwrdata $path] { list [lindex $row 0] [::hoopgain::twoport::mu [lindex $row 1]] }
+}
+
+test s1-cb {removing CB moves S21 or the stability of the stage} -body {
+    set copy [file join $::root build benches s1_without_cb]
+    file delete -force $copy
+    file copy $::bench $copy
+    set path [file join $copy lna24_s1.spice]
+    set f [open $path]; set text [read $f]; close $f
+    set kept [lsearch -all -inline -not -glob [split $text \n] {XCB *}]
+    if {[llength $kept] != [llength [split $text \n]] - 1} { error "no single XCB line in the netlist" }
+    set f [open $path w]; puts $f [join $kept \n]; close $f
+    set without [run_bench $copy]
+    set s21 [expr {[dict get $without s21_db_24g] - [dict get $::figures s21_db_24g]}]
+    set mu_with [lindex [::hoopgain::twoport::least [mu_over [file join $::bench sp.dat]]] 1]
+    set mu_without [lindex [::hoopgain::twoport::least [mu_over [file join $copy sp.dat]]] 1]
+    puts "without CB: S21 moves by [format %.2f $s21] dB; mu_min [format %.3f $mu_with] -> [format %.3f $mu_without]"
+    expr {abs($s21) > 0.5 || abs($mu_without - $mu_with) > 0.05}
+} -result 1
+
 cleanupTests
