@@ -10,7 +10,8 @@ CELLS := lna24_s1
 PROBES := ext_spiral ext_hbt
 EXTRACTED := lna24_s1 ext_spiral ext_hbt
 KPEX := build/venv/kpex/bin/kpex
-PYTHON := $(or $(PYTHON_EXE),python3)
+# T1 lies over a Metal1 shield or over the bare substrate (hoopgain spiral ground)
+T1_GROUND := substrate
 
 .PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark bench-s1 test deps lock clean
 all: lna
@@ -29,6 +30,7 @@ build/netlists/%.spice: designs/lna24/xschem/%.sch designs/lna24/xschem/%.sym
 	cd build/netlists && HOME=$(CURDIR)/build/xschem_home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlists $(CURDIR)/$< >/dev/null
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	sed -i -E '/ (inductor2|inductor3)( |$$)/s/ m=[^ ]*//' $@
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
 build/netlists/%.spice: designs/probes/%.spice
@@ -47,7 +49,7 @@ build/gds/%.gds: designs/probes/%.py
 
 # own extraction: kit LVS devices, KPEX wiring C, RF wire R, spiral substrate C
 extract: $(EXTRACTED:%=build/extracted/%.spice)
-build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice tools/extract/extract.py tools/extract/sg13g2_stack.json $(KPEX)
+build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice tools/extract/extract.py tools/extract/sg13g2_stack.json models/spiral_cards.tsv $(KPEX)
 	tclsh hoopgain/bin/hoopgain extract $*
 
 # the legal spiral set, written to doc/legal_spirals.*; not part of CI
@@ -64,18 +66,24 @@ step1-table:
 benchmark:
 	bash tools/sweep/benchmark.sh designs/lna24/sweep/step1.grid 4
 
-# run folder of the stage-1 bench; T1's substrate capacitance comes from the extractor's stated value
+# spiral cards of the legal set and the model library made from them (both committed)
+models/spiral_cards.tsv: doc/legal_spirals.tsv tools/extract/sg13g2_stack.json hoopgain/lib/spiral.tcl
+	tclsh hoopgain/bin/hoopgain spiral cards doc/legal_spirals.tsv models/spiral_cards.tsv
+models/spirals.lib: models/spiral_cards.tsv hoopgain/lib/spiral.tcl
+	tclsh hoopgain/bin/hoopgain spiral lib models/spiral_cards.tsv models/spirals.lib
+
+# run folder of the stage-1 bench; T1's capacitance to ground comes from its card
 bench-s1: build/benches/s1/deck.sp
 build/benches/s1/deck.sp: designs/lna24/benches/s1_bench.sp build/netlists/lna24_s1.spice models/spirals.lib \
-		tools/benches/prepare.tcl tools/benches/spiral_ground.py tools/extract/extract.py
+		models/spiral_cards.tsv tools/benches/prepare.tcl
 	@mkdir -p build/benches
-	$(PYTHON) tools/benches/spiral_ground.py build/netlists/lna24_s1.spice lna24_s1 xdut xnoise > build/benches/t1_ground.inc
+	tclsh hoopgain/bin/hoopgain spiral ground $(T1_GROUND) build/netlists/lna24_s1.spice $< build/benches/t1_ground.inc
 	tclsh tools/benches/prepare.tcl $< build/benches/s1 build/netlists/lna24_s1.spice models/spirals.lib build/benches/t1_ground.inc
 
 lna: deps netlists layouts extract
 	signoff run signoff/lna24.toml
 
-test: deps netlists layouts kpex bench-s1
+test: deps netlists layouts kpex models/spirals.lib bench-s1
 	tclsh tests/all.tcl
 
 # Copies the locked specification; CI never calls this.

@@ -59,7 +59,9 @@ entry reads 'open' and names the step that will.
      - m_sign either crashes on a missing card or cancels itself through shared equation code.
      - high
      - A card for every legal geometry, L1, L2, M from the model's own formulas, nearest-card selection.
-     - open: step 2b and step 3; the legal set is measured (doc/legal_spirals.md)
+     - partly: 304 cards (models/spiral_cards.tsv), k from partial inductances, and models/spirals.lib picks
+       the card within the LVS tolerance or stops the run (tests/spiral.test, tests/spiral_lib.test); m_sign
+       itself is open (step 3)
    * - R8
      - The wake figure is judged against the end of its own transient.
      - high
@@ -76,8 +78,9 @@ entry reads 'open' and names the step that will.
      - Kept out of the spiral subcircuit; the own extraction writes it as top-level capacitors from a
        per-geometry value (the CS cards of build/extracted/CELL.spice); pre-layout benches will get the
        same value from a generated include.
-     - partly: tests/extract.test holds the extracted value against the drawn winding; the equality of
-       card, extraction and include is open (step 2b)
+     - the extraction and the bench include both take the card's value (tests/extract.test,
+       extract-spiral-card; tests/spiral.test, spiral-ground-every), and tests/extract.test holds it against
+       the drawn winding
    * - R11
      - sg13_lv mirrors exceed 1.32 V between terminals in one enable state or the other.
      - high
@@ -145,7 +148,8 @@ entry reads 'open' and names the step that will.
      - The kit's inductor symbols write m=1 on the project's spiral subcircuits.
      - low
      - `make netlists` strips m= from own subcircuit instances; a test fails on any left.
-     - open: step 2b
+     - tests/netlists.test: no instance of an own subcircuit carries m= after `make netlists`, and the test
+       sees a planted one
    * - R24
      - Transient benches on the extracted netlist may exceed the CI budget.
      - medium

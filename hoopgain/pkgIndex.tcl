@@ -4,3 +4,4 @@ package ifneeded hoopgain::extract 0.1 [list source [file join $dir lib extract.
 package ifneeded hoopgain::sweep 0.1 [list source [file join $dir lib sweep.tcl]]
 package ifneeded hoopgain::twoport 0.1 [list source [file join $dir lib twoport.tcl]]
 package ifneeded hoopgain::network 0.1 [list source [file join $dir lib network.tcl]]
+package ifneeded hoopgain::spiral 0.1 [list source [file join $dir lib spiral.tcl]]

@@ -61,6 +61,15 @@ test extract-spiral-c {ext_spiral: spiral substrate C against plate plus fringe 
     within $extracted $hand_f $::hand(tolerance)
 } -result 1
 
+test extract-spiral-card {ext_spiral: the extracted spiral capacitance is its card's, to the substrate (no shield)} -body {
+    set cards [read_netlist [file join $::runs ext_spiral.spice]]
+    set extracted 0.0
+    dict for {name card} $cards { if {[string match CS* $name]} { set extracted [expr {$extracted + [lindex $card 1]}] } }
+    set card [exec [info nameofexecutable] [file join $::root hoopgain bin hoopgain] spiral card inductor3 4 2.1 200 2]
+    regexp -line {^c_substrate = (\S+)$} $card -> value
+    expr {abs($extracted - $value) <= 1e-5 * $value}
+} -result 1
+
 test extract-spiral-wire {ext_spiral: LA wire against squares times sheet resistance} -body {
     set cards [read_netlist [file join $::runs ext_spiral.spice]]
     set r [resistor_between $cards LA LA__1]

@@ -12,7 +12,7 @@ set case(k) 0.7
 # Cp1 at Q1's collector: Q1 cbc 0.767 fF + cbep 1.768 fF (extrinsic base-collector) + cbcp 2.043 fF
 # (collector-substrate), CT 60.543 fF, half of T1's substrate capacitance 9.2 fF: 74.32 fF.
 # Cp2 at Q2's emitter: Q2 cbe 15.494 fF (cbex 0), half of T1's substrate capacitance 9.2 fF: 24.69 fF.
-# Not counted: the Miller part of Q1's cbc, T1's inter-winding capacitance CW (9.0 fF from LA to LB,
+# Not counted: the Miller part of Q1's cbc, T1's inter-turn capacitance (9.29 fF from LA to LB in its card, models/spiral_cards.tsv,
 # which bridges the two nodes and has no place in equation 3.5) and Q2's 1/gm, which equation 3.6 adds.
 set case(cp1) 74.3e-15
 set case(cp2) 24.7e-15

@@ -44,25 +44,29 @@ def load_stack(path):
         stack['mim']['via'] = tuple(stack['mim']['via'])
         stack['inductor_marker'] = tuple(stack['inductor_marker'])
         stack['emitter_window'] = tuple(stack['emitter_window'])
-        float(stack['spiral_substrate']['area_af_per_um2'])
-        float(stack['spiral_substrate']['fringe_af_per_um'])
     except (KeyError, TypeError) as error:
         fail(f'layer table {path} lacks an entry: {error}')
     return stack
 
 
-def spiral_substrate_ff(w, s, d, turns, stack):
-    """Metal-to-substrate capacitance of an octagonal spiral of the kit, in fF.
-
-    Area term over the winding, fringe on its outer and inner outline only: the edges that face
-    the next turn across s (2-4 um) are screened by it, since TopMetal2 lies 11 um above the
-    substrate. Octagon perimeter = 8 tan(22.5 deg) times the flat-to-flat width.
-    """
-    coefficient = stack['spiral_substrate']
-    octagon = 8 * math.tan(math.pi / 8)
-    area = sum(octagon * (d + w + 2 * i * (w + s)) * w for i in range(turns))
-    outline = octagon * (d + 2 * turns * w + 2 * (turns - 1) * s) + octagon * d
-    return (coefficient['area_af_per_um2'] * area + coefficient['fringe_af_per_um'] * outline) * 1e-3
+def spiral_card(args, kind, w, s, d, turns):
+    """The spiral card of hoopgain spiral (models/spiral_cards.tsv) within the LVS tolerance of the sizes."""
+    command = ['tclsh', args.hoopgain, 'spiral', 'card', kind, f'{w:.6g}', f'{s:.6g}', f'{d:.6g}', str(turns)]
+    if args.cards:
+        command.append(args.cards)
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0:
+        fail(f'no spiral card for {kind} w {w:g} s {s:g} d {d:g} nr_r {turns}: {run.stderr.strip()}')
+    card = {}
+    for line in run.stdout.splitlines():
+        match = re.fullmatch(r'(\w+) = (\S+)', line.strip())
+        if not match:
+            fail(f'unread line of the spiral card: {line!r}')
+        card[match.group(1)] = match.group(2)
+    for key in ('c_substrate', 'c_shield'):
+        if key not in card:
+            fail(f'the spiral card lacks {key}')
+    return card
 
 
 # prepare
@@ -360,7 +364,13 @@ def prepare(args, stack):
     add_labels(bare, bare_top)
     bare.write(os.path.join(args.work, 'kpex.gds'))
 
+    markers = layer_region(cut, cut_top, stack['inductor_marker']).merged()
+    metal1 = layer_region(cut, cut_top, next(m['gds'] for m in stack['metals'] if m['name'] == 'Metal1'))
+    shielded = [not (metal1 & db.Region(marker)).is_empty() for marker in markers.each()]
+    if len(set(shielded)) > 1:
+        fail('some spirals have a Metal1 shield and some have none: not handled')
     record = {'cell': args.cell, 'dbu': dbu, 'spirals_removed': spirals,
+              'shielded': bool(shielded and shielded[0]),
               'emitter_window_removed': not args.keep_emitter_window,
               'pieces': [{k: v for k, v in p.items() if k != 'net'} for p in pieces],
               'parts': parts, 'ports': ports}
@@ -729,7 +739,8 @@ def assemble(args, stack):
         for key in ('w', 's', 'd', 'nr_r'):
             if key not in p:
                 fail(f'{device["name"]} lacks {key}')
-        value = spiral_substrate_ff(p['w'] * 1e6, p['s'] * 1e6, p['d'] * 1e6, int(round(p['nr_r'])), stack) * 1e-15
+        card = spiral_card(args, device['model'].lower(), p['w'] * 1e6, p['s'] * 1e6, p['d'] * 1e6, int(round(p['nr_r'])))
+        value = parse_value(card['c_shield' if record.get('shielded') else 'c_substrate'])
         outer = [device['nets'][0], device['nets'][-2]]
         spirals.append((device, value))
         for net in outer:
@@ -749,8 +760,9 @@ def assemble(args, stack):
              '*   capacitance sits on the first piece of that net',
              '*  RF wire resistance: squares (area / w^2, 0.56 square per bend) times the sheet resistance,',
              '*   plus the via arrays under each landing pad down to Metal1 (cuts in parallel per level)',
-             '*  spiral metal-to-substrate capacitance: stated per geometry (area plus outline fringe of the',
-             '*   octagonal winding), half at each outer terminal, as top-level capacitors',
+             '*  spiral capacitance to ' + ('its Metal1 shield' if record.get('shielded') else 'the substrate') +
+             ': the spiral card of hoopgain spiral (models/spiral_cards.tsv),',
+             '*   half at each outer terminal, as top-level capacitors',
              f'.subckt {args.cell} ' + ' '.join(schematic_ports)]
     used = set()
     schematic_by_nets = {}
@@ -826,6 +838,9 @@ def main():
     parser.add_argument('--kpex', default='kpex')
     parser.add_argument('--kpex-version', default='')
     parser.add_argument('--keep-emitter-window', action='store_true')
+    parser.add_argument('--cards', default='')
+    parser.add_argument('--hoopgain', default=os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', '..',
+                                                           'hoopgain', 'bin', 'hoopgain'))
     args = parser.parse_args()
     try:
         if args.out and os.path.exists(args.out):
