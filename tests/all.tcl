@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Test runner: runs every tests/*.test in its own tclsh and reads tcltest's results.
-# A test named in tests/misses.txt that fails is a listed miss: counted apart, not failing the run.
-# A skipped test, a file that crashes or prints no result counts as a failure.
 set dir [file dirname [file normalize [info script]]]
 set misses [dict create]
 if {[file exists [file join $dir misses.txt]]} {
@@ -19,12 +16,12 @@ foreach t [lsort [glob -directory $dir *.test]] {
     if {$only ne {} && ![string match *$only* [file tail $t]]} continue
     set rc [catch {exec [info nameofexecutable] $t 2>@1} out]
     puts $out
-    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> tot p s fl]} {
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> total passed skipped failures]} {
         puts "RUNNER: [file tail $t] printed no tcltest result (crash?): counted as one failure"
         incr fail; lappend failed [file tail $t]; continue
     }
-    incr pass $p
-    if {$s > 0} { puts "RUNNER: [file tail $t] skipped $s test(s): counted as failures"; incr fail $s; lappend failed "[file tail $t]:skipped" }
+    incr pass $passed
+    if {$skipped > 0} { puts "RUNNER: [file tail $t] skipped $skipped test(s): counted as failures"; incr fail $skipped; lappend failed "[file tail $t]:skipped" }
     foreach {- name} [regexp -all -inline {==== (\S+) FAILED} $out] {
         if {[dict exists $misses $name]} {
             incr missed; puts "RUNNER: listed miss $name: [dict get $misses $name]"

@@ -1,4 +1,3 @@
-# Shared set-up for the .test files: tcltest and the hoopgain packages from this tree.
 package require tcltest 2
 namespace import ::tcltest::*
 set ::root [file dirname [file dirname [file normalize [info script]]]]

@@ -19,9 +19,9 @@ proc near {expected actual} {
 }
 customMatch near near
 
-set hg [file join $::root hoopgain bin hoopgain]
+set ::command [file join $::root hoopgain bin hoopgain]
 proc hg {args} {
-    set rc [catch {exec [info nameofexecutable] $::hg {*}$args 2>@1} out options]
+    set rc [catch {exec [info nameofexecutable] $::command {*}$args 2>@1} out options]
     if {$rc && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
         set rc [lindex [dict get $options -errorcode] 2]
         regsub {\nchild process exited abnormally$} $out {} out

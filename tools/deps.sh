@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Installs what the project uses and the machine lacks (Debian packages). The EDA tools
-# (ngspice, xschem, klayout, signoff) and the kit under PDK_ROOT come with the machine.
 set -euo pipefail
 need=()
 command -v tclsh >/dev/null || need+=(tcl)

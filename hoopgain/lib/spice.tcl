@@ -1,5 +1,3 @@
-# spice.tcl: batch ngspice in a run folder, one thread a run, and the parsing of its
-# "name = number" lines. A missing, repeated or garbled figure is an error, never a zero.
 package require Tcl 8.6
 package require hoopgain::units
 namespace eval ::hoopgain::spice {}
