@@ -15,9 +15,9 @@ L 4 -80 -20 -60 -20 {}
 L 4 60 -20 80 -20 {}
 L 4 -80 20 -60 20 {}
 L 4 0 60 0 80 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=IN dir=inout}
-B 5 77.5 -22.5 82.5 -17.5 {name=OUT dir=inout}
-B 5 -82.5 17.5 -77.5 22.5 {name=VB2 dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=IN dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=OUT dir=out}
+B 5 -82.5 17.5 -77.5 22.5 {name=VB2 dir=in}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
 T {@name} -40 -55 0 0 0.2 0.2 {}
