@@ -11,9 +11,9 @@ PROBES := ext_spiral ext_hbt
 EXTRACTED := lna24_s1 ext_spiral ext_hbt
 KPEX := build/venv/kpex/bin/kpex
 # T1 lies over a Metal1 shield or over the bare substrate (hoopgain spiral ground)
-T1_GROUND := substrate
+T1_GROUND := shield
 
-.PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark bench-s1 test deps lock clean
+.PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark bench-s1 shield-check test deps lock clean
 all: lna
 
 deps:
@@ -52,6 +52,10 @@ extract: $(EXTRACTED:%=build/extracted/%.spice)
 build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice tools/extract/extract.py tools/extract/sg13g2_stack.json models/spiral_cards.tsv $(KPEX)
 	tclsh hoopgain/bin/hoopgain extract $*
 
+# patterned ground shield under each spiral of lna24_s1
+shield-check: build/gds/lna24_s1.gds
+	$(or $(PYTHON_EXE),python3) tools/shield/check_shield.py build/gds/lna24_s1.gds lna24_s1
+
 # the legal spiral set, written to doc/legal_spirals.*; not part of CI
 legal-spirals:
 	bash tools/spirals/legal_set.sh
@@ -75,7 +79,7 @@ models/spirals.lib: models/spiral_cards.tsv hoopgain/lib/spiral.tcl
 # run folder of the stage-1 bench; T1's capacitance to ground comes from its card
 bench-s1: build/benches/s1/deck.sp
 build/benches/s1/deck.sp: designs/lna24/benches/s1_bench.sp build/netlists/lna24_s1.spice models/spirals.lib \
-		models/spiral_cards.tsv tools/benches/prepare.tcl
+		models/spiral_cards.tsv tools/benches/prepare.tcl Makefile
 	@mkdir -p build/benches
 	tclsh hoopgain/bin/hoopgain spiral ground $(T1_GROUND) build/netlists/lna24_s1.spice $< build/benches/t1_ground.inc
 	tclsh tools/benches/prepare.tcl $< build/benches/s1 build/netlists/lna24_s1.spice models/spirals.lib build/benches/t1_ground.inc

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -6,7 +7,7 @@ import pya
 # the drawing helpers in tools/layout, found from this script or from the project root
 here = os.path.dirname(os.path.abspath(globals().get('__file__', '')))
 sys.path[:0] = [os.path.join(here, '..', '..', '..', 'tools', 'layout'), os.path.join(os.getcwd(), 'tools', 'layout')]
-from drawing import PIN, Drawing, snap
+from drawing import GRID, PIN, Drawing, snap
 
 # sizes (um)
 IND_W = 4.0        # spiral trace width
@@ -30,6 +31,16 @@ PAD_W = 4.0        # HBT collector and base pads
 PAD_H = 5.0
 PIN_STUB = 8.0     # length of the IN / OUT TopMetal1 stubs beyond the pads
 GND_W = 4.0        # Metal5 ground strap width
+
+# patterned ground shield under the spiral (um)
+SHIELD_STRIP = 3.0   # Metal1 strip width
+SHIELD_SLOT = 1.0    # slot between strips
+SHIELD_SEAM = 0.7    # strips end this far along their axis past the diagonals (seams 0.99 um wide); 10 nm grid
+SHIELD_CLIP = 0.2    # the acute tip of each 45-degree strip end is cut square (M1.a)
+SHIELD_REACH = 3.0   # slots run this far past the winding's outer edge
+SHIELD_BAR = 5.0     # octagonal bar joining the strips at their outer ends
+TIE_W = 4.0          # Metal1 tie from the bottom bar down to a via stack on the Metal5 ground
+TIE_Y = (-5.5, -0.5)  # the tie's via stack, just below the spiral's marker
 
 out = globals().get('out', 'build/gds/lna24_s1.gds')
 
@@ -90,6 +101,78 @@ def emitter_pad(qx, hi, length=4.0):
     return drawing.stack('M2', hi, x0, yc - 2.0, x1, yc + 2.0)
 
 
+# A regular octagon about the origin on the drawing grid, and x + y on its diagonal sides. The seams meet
+# those sides on the grid when that sum is an even number of grid steps.
+def octagon(half):
+    flat = round(half / GRID)
+    side = round(half * math.tan(math.pi / 8) / GRID)
+    side += (flat + side) % 2
+    flat, side = flat * GRID, side * GRID
+    return [(flat, side), (side, flat), (-side, flat), (-flat, side), (-flat, -side), (-side, -flat),
+            (side, -flat), (flat, -side)], flat + side
+
+
+# The shield is an octagonal Metal1 plate less two diagonal seams and the slots of four groups of strips,
+# each group across the sides it lies under, joined by the octagonal bar at its outer end. The seam to
+# the top right is cut through the bar, so that no ring of shield metal circles the spiral.
+def shield(cell):
+    dbu = drawing.layout.dbu
+    marker = pya.Region(cell.begin_shapes_rec(drawing.layout.layer(27, 0))).bbox().to_dtype(dbu)   # IND
+    winding = max(drawing.boxes(cell, 'TM2'), key=lambda box: box.width())
+    centre_x, centre_y = marker.center().x, marker.center().y
+    inner, inner_diagonal = octagon(winding.width() / 2 + SHIELD_REACH)
+    outer, outer_diagonal = octagon(winding.width() / 2 + SHIELD_REACH + SHIELD_BAR)
+    inner_flat = inner[0][0]
+    seam, pitch = SHIELD_SEAM, SHIELD_STRIP + SHIELD_SLOT
+
+    def region(points):
+        return pya.Region(pya.DPolygon([pya.DPoint(centre_x + x, centre_y + y) for x, y in points]).to_itype(dbu))
+
+    # a seam along the rising diagonal, from x + y = low to x + y = high
+    def band(low, high):
+        return [((high + seam) / 2, (high - seam) / 2), ((high - seam) / 2, (high + seam) / 2),
+                ((low - seam) / 2, (low + seam) / 2), ((low + seam) / 2, (low - seam) / 2)]
+
+    plate = region(outer)
+    plate -= region(band(-inner_diagonal, outer_diagonal + 2.0))   # on through the bar
+    plate -= region([(x, -y) for x, y in band(-inner_diagonal, inner_diagonal)])   # the falling diagonal
+
+    # Slots and the tips cut square, in (across, out) coordinates of the bottom group. The top and bottom
+    # groups have a strip on their axis and the side groups a slot, so that at the seams a slot of one
+    # group meets a strip end of the next.
+    def cuts(middle):
+        slots, tips = [], []
+        while True:
+            a0, a1 = middle - SHIELD_SLOT / 2, middle + SHIELD_SLOT / 2
+            end = min(inner_flat, inner_diagonal - a1)
+            if end <= middle:
+                return slots, tips
+            slots.append((a0, middle, a1, end))
+            if a1 + seam + SHIELD_CLIP < inner_diagonal - a1 - 0.5:
+                tips.append((a1, a1, a1 + SHIELD_CLIP, a1 + seam + SHIELD_CLIP))
+            middle += pitch
+
+    count = 0
+    turns = [(lambda a, out: (a, -out), SHIELD_STRIP / 2 + SHIELD_SLOT / 2),
+             (lambda a, out: (a, out), SHIELD_STRIP / 2 + SHIELD_SLOT / 2),
+             (lambda a, out: (-out, a), 0.0), (lambda a, out: (out, a), 0.0)]
+    for turn, first in turns:
+        slots, tips = cuts(first)
+        count += 2 * len(slots) - (first == 0)   # a slot on the axis is one slot
+        for a0, r0, a1, r1 in slots + tips:
+            for sign in (1, -1):
+                corners = [(sign * a0, r0), (sign * a1, r0), (sign * a1, r1), (sign * a0, r1)]
+                plate -= region([turn(a, out) for a, out in corners])
+    drawing.top.shapes(drawing.layer('M1')).insert(plate)
+    return centre_y - outer[0][0] + SHIELD_BAR, count
+
+
+def shield_tie(x0, x1, ground_top, bar_top):
+    drawing.rect('M1', x0, TIE_Y[0], x1, bar_top)
+    drawing.stack('M1', 'M5', x0, TIE_Y[0], x1, TIE_Y[1])
+    drawing.rect('M5', x0, ground_top, x1, TIE_Y[1])
+
+
 def tap_at(x, y, hi='M5'):
     drawing.place(tap, x, y)
     return drawing.stack('M1', hi, x + 0.1, y + 0.1, x + TAP_W - 0.1, y + TAP_W - 0.1)
@@ -137,6 +220,11 @@ drawing.rect('M5', ct_x0 - 0.6, y_g - GND_W / 2, cx_x0, ct_y0 - 0.6)      # CT b
 drawing.rect('M5', CX_W / 2, CAP_TOP - CB_W / 2 - GND_W / 2, cb_x0, CAP_TOP - CB_W / 2 + GND_W / 2)
 drawing.rect('M5', t2.left, cap_m5_top - 1.0, t2.right, t2.top)           # Q2 tap into CB
 
+# ground shield under the spiral, tied at both ends of its bottom bar to the Q1 and Q2 grounds
+bar_top, shield_slots = shield(ind)
+shield_tie(q1e.left, q1e.right, q1e.top, bar_top)
+shield_tie(t2.left, t2.left + TIE_W, t2.top, bar_top)
+
 # pin labels
 drawing.label('TM1', 'IN', q1b.left - PIN_STUB / 2, q1b.center().y)
 drawing.label('TM1', 'OUT', q2c.right + PIN_STUB / 2, q2c.center().y)
@@ -146,4 +234,4 @@ drawing.label('M5', 'VSS', (CX_W / 2 + cb_x0) / 2, CAP_TOP - CB_W / 2)
 drawing.write(out)
 bounds = drawing.top.dbbox()
 print(f'lna24_s1: {bounds.width():.2f} x {bounds.height():.2f} um, spiral {ind_box.width():.2f} x '
-      f'{ind_box.height():.2f} um -> {out}')
+      f'{ind_box.height():.2f} um, shield of {shield_slots} slots -> {out}')

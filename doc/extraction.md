@@ -69,8 +69,8 @@ Runs of `make test` (tests/extract.test) and of `signoff run signoff/lna24.toml`
 | ext_spiral LA wire, TopMetal1, 35 um free, 4 um wide | 0.1575 ohm | 0.1575 ohm | tests/extract.test |
 | ext_hbt base wire, TopMetal1, 30 um, 2 um wide, with the 4 x 5 um base pad stack | 0.9514 ohm | 0.9514 ohm (0.27 ohm of wire, 4 x 9 ohm / 63 cuts, 2.2 ohm / 20 cuts) | tests/extract.test |
 | ext_hbt wiring C | 17.42 fF (own) | 17.25 fF (Magic, signoff's own extraction of this cell) | signoff pex |
-| lna24_s1 wiring C | 113.8 fF (52.4 fF KPEX, 61.4 fF spiral) | at least half of Magic's 65.34 fF | signoff pex |
-| ext_spiral wiring C | 75.25 fF | | signoff pex |
+| lna24_s1 wiring C, T1 over its shield | 119.4 fF (53.7 fF KPEX, 65.7 fF spiral to shield) | at least half of Magic's 65.34 fF | signoff pex |
+| ext_spiral wiring C | 75.24 fF | | signoff pex |
 
 The RF wires of lna24_s1 from the same run:
 

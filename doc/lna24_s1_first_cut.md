@@ -31,6 +31,16 @@ Q-band CMOS Low-Noise Amplifiers for Wireless Communication and Astronomical Rec
   when stage 1 was first drawn): Cp1 at Q1's collector was smaller than estimated. A swept capacitor at C1 (30, 60, 90 and 120 fF)
   put the peak at 24 GHz near 60 fF. So CT is a cmim of 6.3 um x 6.3 um (39.7 um2 x 1.5 fF/um2, about 60 fF).
 
+## Ground shield under T1
+T1 lies over a patterned Metal1 shield tied to VSS: four groups of 3 um strips, each group perpendicular to the
+octagon sides above it, with 1 um slots, joined by an octagonal bar that is cut at one seam, so that no loop of
+shield metal circles the spiral. It covers 0.742 of the winding's outline. Two 4 um straps tie the bar to the
+Metal5 ground of Q1 and Q2 through via stacks below the IND marker; no layer that stops the kit's inductor
+recognition lies inside the marker. tools/shield/check_shield.py (`make shield-check`) holds each spiral of the
+cell to coverage of at least 0.70, slots of at most 2 um running across the current, a tie to VSS and no loop
+round the centre; tests/shield.test plants each fault, and signoff's faults check catches the planted fault
+shield_missing. T1's card gives 65.7 fF to the shield against 61.4 fF to the bare substrate.
+
 ## Bypass capacitors
 - CX (centre tap LC to VSS): 2 pF, a cmim of 36.5 um x 36.5 um (1,332 um2 at 1.5 fF/um2); 3.3 ohm at 24 GHz,
   small against omega Lh = 103 ohm.
@@ -50,27 +60,29 @@ within 10% of 1.6 mA.
 
 ## Simulated on the bench
 
-tests/s1_schematic.test and tests/s1_stability.test (ngspice 45, tt 27 C, schematic netlist, the hand-written
-spiral model that preceded the cards, 2.5 V, 1,181 points over 1-60 GHz):
+tests/s1_schematic.test and tests/s1_stability.test (ngspice 45, tt 27 C, schematic netlist, the generated
+models/spirals.lib, T1's card capacitance to its shield through `hoopgain spiral ground shield`, 2.5 V,
+1,181 points over 1-60 GHz):
 
 | figure | value |
 |---|---|
-| Ic1, Ic2 | 1.691 mA, 1.689 mA (hand 1.603 mA) |
-| VCE1, VCE2 | 1.211 V, 1.260 V (BVCEO 1.4 V) |
-| internal VBC1, VBC2 | -0.257 V, -0.307 V |
-| S21 at 24 GHz | 11.59 dB |
-| NF at 24 GHz, noiseless 50 ohm source, 290 K | 5.14 dB (.noise); 5.14 dB from ngspice's sp noise referred to 290 K |
-| NFmin at 24 GHz (sp noise, at 27 C) | 1.32 dB |
-| S11 above 0 dB | 9.1-19.0 GHz, peak +0.12 dB at 16.05 GHz |
-| S22 above 0 dB | 58.95-60 GHz |
-| K min, mu min | -1.30 at 11.90 GHz, -1.01 at 10.90 GHz |
-| S21 with CB removed | 9.37 dB lower (tests/s1_schematic.test, s1-cb) |
+| Ic1, Ic2 | 1.692 mA, 1.689 mA (hand 1.603 mA) |
+| VCE1, VCE2 | 1.212 V, 1.260 V (BVCEO 1.4 V) |
+| internal VBC1, VBC2 | -0.259 V, -0.307 V |
+| S21 at 24 GHz | 10.87 dB |
+| NF at 24 GHz, noiseless 50 ohm source, 290 K | 5.21 dB (.noise); 5.21 dB from ngspice's sp noise referred to 290 K |
+| NFmin at 24 GHz (sp noise, at 27 C) | 1.35 dB |
+| S11 above 0 dB | 12.85-14.25 GHz, peak +0.001 dB at 13.6 GHz |
+| S22 above 0 dB | 19.05-20.85 GHz |
+| K min, mu min | -0.975 at 12.2 GHz, -0.473 at 13.5 GHz |
+| S21 with CB removed | 8.66 dB lower (tests/s1_schematic.test, s1-cb) |
 
-The 3.3 dB below the hand value is not broken down here; T1's finite coupling (k = 0.6), the Cmu feedback and
-the larger substrate capacitance at C1 are candidates. The stage is not unconditionally stable and its NF from
-50 ohm is far above NFmin, because Q1 (npn13G2 Nx 2, Zopt about 218 + j367 ohm wrapped) is not matched to 50 ohm.
-tests/s1_stability.test stays a listed miss (tests/misses.txt) until `hoopgain size` resizes the stage; the step-1
-tables favour npn13G2L Nx 4 le 2.5 um for Q1 (doc/step1_devices.md).
+The 4 dB below the hand value is not broken down here; T1's finite coupling (k = 0.681), its loss (Q 12 per
+half), the Cmu feedback and the capacitance at C1 are candidates. The stage is not unconditionally stable, and
+its NF from 50 ohm is far above NFmin, because Q1 (npn13G2 Nx 2, wrapped Zopt about 218 + j367 ohm) is not
+matched to 50 ohm. tests/s1_stability.test stays a listed miss (tests/misses.txt) until `hoopgain size` resizes
+the stage; the step-1 tables favour npn13G2L Nx 4 le 2.5 um for Q1 (doc/step1_devices.md).
 
 These figures replace those of the first landing, which came from a bench at 2.2 V with Q2's base on an ideal
-source, 18.4 fF of substrate capacitance, and a current check against the bench's own reference current.
+source, a hand-written spiral model with 18.4 fF of substrate capacitance, and a current check against the
+bench's own reference current.
