@@ -42,6 +42,7 @@ build/gds/%.gds: designs/lna24/layout/%.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 	@test -s $@
+build/gds/lna24_s1.gds: build/netlists/lna24_s1.spice
 build/gds/%.gds: designs/probes/%.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<

@@ -99,3 +99,45 @@ def fail(message):
     # under klayout -zz, sys.exit with a text exits 0 and prints nothing: print and exit with a code
     print(message, file=sys.stderr)
     sys.exit(1)
+
+
+def schematic_sizes(path, cell):
+    """Instance name -> {parameter: value in SI} of one .subckt of a netlisted schematic."""
+    scale = {'': 1.0, 'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3, 'meg': 1e6, 'g': 1e9}
+    if not os.path.isfile(path):
+        fail(f'schematic netlist missing: {path} (make netlists)')
+    sizes, inside = {}, False
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split()
+            if not words or words[0].startswith('*'):
+                continue
+            if words[0].lower() == '.subckt':
+                inside = len(words) > 1 and words[1] == cell
+                continue
+            if words[0].lower().startswith('.ends'):
+                inside = False
+                continue
+            if not inside:
+                continue
+            values = {}
+            for word in words[1:]:
+                if '=' not in word:
+                    continue
+                key, text = word.split('=', 1)
+                number = text.lower()
+                suffix = next((s for s in ('meg', 'f', 'p', 'n', 'u', 'm', 'k', 'g') if number.endswith(s)), '')
+                try:
+                    values[key.lower()] = float(number[:len(number) - len(suffix)]) * scale[suffix]
+                except ValueError:
+                    fail(f'{path}: unreadable size {word} of {words[0]}')
+            sizes[words[0].upper()] = values
+    if not sizes:
+        fail(f'{path}: no instances in .subckt {cell}')
+    return sizes
+
+
+def size(sizes, instance, key):
+    if instance not in sizes or key not in sizes[instance]:
+        fail(f'the schematic gives no {key} for {instance}')
+    return sizes[instance][key]

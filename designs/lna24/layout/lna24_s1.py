@@ -7,17 +7,22 @@ import pya
 # the drawing helpers in tools/layout, found from this script or from the project root
 here = os.path.dirname(os.path.abspath(globals().get('__file__', '')))
 sys.path[:0] = [os.path.join(here, '..', '..', '..', 'tools', 'layout'), os.path.join(os.getcwd(), 'tools', 'layout')]
-from drawing import GRID, PIN, Drawing, snap
+from drawing import GRID, PIN, Drawing, fail, schematic_sizes, size, snap
 
-# sizes (um)
-IND_W = 4.0        # spiral trace width
-IND_S = 2.1        # spiral trace space
-IND_D = 200.0      # spiral inner diameter (flat to flat, inside the inner turn)
-IND_NR = 2         # turns
-Q_NX = 2           # emitters per HBT (npn13G2 Nx)
-CX_W = 36.5        # centre-tap bypass MIM, square side
-CB_W = 26.0        # cascode base bypass MIM, square side
-CT_W = 6.3         # Q1 collector tuning MIM, square side
+# device sizes come from the netlisted schematic (um)
+netlist = globals().get('netlist', 'build/netlists/lna24_s1.spice')
+sizes = schematic_sizes(netlist, 'lna24_s1')
+IND_W = size(sizes, 'XT1', 'w') * 1e6
+IND_S = size(sizes, 'XT1', 's') * 1e6
+IND_D = size(sizes, 'XT1', 'd') * 1e6
+IND_NR = int(round(size(sizes, 'XT1', 'nr_r')))
+Q_NX = int(round(size(sizes, 'XQ1', 'nx')))
+if int(round(size(sizes, 'XQ2', 'nx'))) != Q_NX:
+    fail('lna24_s1: Q1 and Q2 share one drawn device, so they need the same Nx')
+CX_W, CB_W, CT_W = (size(sizes, name, 'w') * 1e6 for name in ('XCX', 'XCB', 'XCT'))
+for name in ('XCX', 'XCB', 'XCT'):
+    if abs(size(sizes, name, 'w') - size(sizes, name, 'l')) > 1e-9:
+        fail(f'lna24_s1: {name} is drawn square, but the schematic gives w != l')
 TAP_W = 2.0        # ptap1 side
 
 # placement (um)
