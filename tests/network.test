@@ -20,7 +20,7 @@ proc near {expected actual} {
 customMatch near near
 
 set ::command [file join $::root hoopgain bin hoopgain]
-proc hg {args} {
+proc hoopgain {args} {
     set rc [catch {exec [info nameofexecutable] $::command {*}$args 2>@1} out options]
     if {$rc && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
         set rc [lindex [dict get $options -errorcode] 2]
@@ -224,42 +224,42 @@ test network-49 {NF of a negative density fails} -body {
 
 # command line
 test network-cli-1 {resonances} -body {
-    hg network resonances 520p 520p 0.7 30f 90f
+    hoopgain network resonances 520p 520p 0.7 30f 90f
 } -result {0 {f_low = 21.32GHz
 f_high = 61.57GHz}}
 test network-cli-2 {zx} -body {
-    hg network zx 12G 520p 520p 0.7 74.3f 24.7f
+    hoopgain network zx 12G 520p 520p 0.7 74.3f 24.7f
 } -result {0 {zx_re = 0ohm
 zx_im = 48.66ohm
 magnitude = 48.66ohm
 phase_deg = 90}}
 test network-cli-3 {friis in dB} -body {
-    hg network friis -db 1 6 8
+    hoopgain network friis -db 1 6 8
 } -result {0 {nf_db = 4.1374}}
 test network-cli-4 {friis without a form fails} -body {
-    hg network friis 1 6 8
+    hoopgain network friis 1 6 8
 } -match glob -result {2 {hoopgain: give the form of the figures first*}}
 test network-cli-5 {a garbled value fails} -body {
-    hg network resonances 520p 520p 0.7 30f 9Of
+    hoopgain network resonances 520p 520p 0.7 30f 9Of
 } -result {2 {hoopgain: Cp2: unknown unit "Of" in "9Of"}}
 test network-cli-6 {a missing value fails} -body {
-    hg network zx 24G 520p 520p 0.7 30f
+    hoopgain network zx 24G 520p 520p 0.7 30f
 } -result {2 {hoopgain: network zx needs F L1 L2 K CP1 CP2}}
 test network-cli-7 {an unknown equation fails} -body {
-    hg network eq38 1 2
+    hoopgain network eq38 1 2
 } -match glob -result {2 {hoopgain: network: unknown equation "eq38"*}}
 # nf: (1.3n)^2 / (4 k 290 K 50) = 1.69e-18 / 8.00776e-19 = 2.11046, F = 3.11046 (4.9282 dB)
 # cbnoise at 24 GHz: Zx = j43.279 / -0.039766 = -j1088.3; -100 / (20.833 - j1088.3) is 0.09187 (-20.737 dB)
 # at -180 + 88.9 degrees
 test network-cli-8 {sensitivity, mutual, ltotal, nf, cbnoise} -body {
-    list [hg network sensitivity -db 1meg 10 4] [hg network mutual 520p 520p 0.7] \
-         [hg network ltotal 520p 520p 0.7 opposing] [hg network nf -db 1.3n 50] \
-         [hg network cbnoise 24G 100 48m 520p 520p 0.7 74.3f 24.7f]
+    list [hoopgain network sensitivity -db 1meg 10 4] [hoopgain network mutual 520p 520p 0.7] \
+         [hoopgain network ltotal 520p 520p 0.7 opposing] [hoopgain network nf -db 1.3n 50] \
+         [hoopgain network cbnoise 24G 100 48m 520p 520p 0.7 74.3f 24.7f]
 } -result {{0 {sensitivity_w = 1.00573e-13
 sensitivity_dbm = -99.975}} {0 {m = 364pH}} {0 {ltotal = 312pH}} {0 {nf_db = 4.9282}} {0 {transfer_db = -20.7367
 phase_deg = -91.1}}}
 test network-cli-9 {network is built: usage names it, no 'not built yet'} -body {
-    lassign [hg network] rc out
+    lassign [hoopgain network] rc out
     list $rc [string match "*network resonances*" $out] [regexp {not built yet[^\n]*\n[^\n]*network} $out]
 } -result {2 1 0}
 
