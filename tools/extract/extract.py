@@ -405,7 +405,9 @@ def run_kpex(args, gds):
     if os.path.exists(stale):
         os.remove(stale)
     with open(os.path.join(args.work, 'kpex.out'), 'w') as log:
-        subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        fail(f'KPEX exited with {status} (see {args.work}/kpex.out)')
     stem = os.path.splitext(os.path.basename(gds))[0]
     table = os.path.join(folder, f'{stem}__{args.cell}', f'{args.cell}_k25d_pex_netlist.csv')
     if not os.path.isfile(table):
