@@ -6,14 +6,14 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := lna24_s1
+CELLS := lna24_s1 lna24_bias
 PROBES := ext_spiral ext_hbt
 EXTRACTED := lna24_s1 ext_spiral ext_hbt
 KPEX := build/venv/kpex/bin/kpex
 # T1 lies over a Metal1 shield or over the bare substrate (hoopgain spiral ground)
 T1_GROUND := shield
 
-.PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark bench-s1 shield-check test deps lock clean
+.PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark bench-s1 shield-check crossings test deps lock clean
 all: lna
 
 deps:
@@ -43,6 +43,7 @@ build/gds/%.gds: designs/lna24/layout/%.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 	@test -s $@
 build/gds/lna24_s1.gds: build/netlists/lna24_s1.spice
+build/gds/lna24_bias.gds: build/netlists/lna24_bias.spice
 build/gds/%.gds: designs/probes/%.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
@@ -56,6 +57,15 @@ build/extracted/%.spice: build/gds/%.gds build/netlists/%.spice tools/extract/ex
 # patterned ground shield under each spiral of lna24_s1
 shield-check: build/gds/lna24_s1.gds
 	$(or $(PYTHON_EXE),python3) tools/shield/check_shield.py build/gds/lna24_s1.gds lna24_s1
+
+# lna24_bias at the corner crossings, on signoff's extraction (doc/corner_crossings.md); not part of CI
+CROSSINGS := slow_rcfast_hot slow_rcfast_cold fast_rcslow_hot fast_rcslow_cold
+crossings: build/gds/lna24_bias.gds build/netlists/lna24_bias.spice
+	signoff extract signoff/lna24.toml lna24_bias
+	set -o pipefail; for corner in $(CROSSINGS); do for bench in op wake; do \
+	  tclsh tools/benches/lna24_bias.tcl $$bench --corner $$corner --netlist build/extracted/lna24_bias.spice \
+	    --folder build/crossings/$${bench}_$$corner | sed "s/^/$$corner $$bench: /" || exit 1; \
+	done; done
 
 # the legal spiral set, written to doc/legal_spirals.*; not part of CI
 legal-spirals:

@@ -66,12 +66,16 @@ entry reads 'open' and names the step that will.
      - The wake figure is judged against the end of its own transient.
      - high
      - Final value from .op and sp in the same deck; run of at least 600 ns after the edge.
-     - open: step 4 (wake bench)
+     - partly: the bias cell's wake bench takes its final currents from .op with EN high in the same deck,
+       runs 1000 ns past the edge and fails a current that settled away (tests/bias.test, wake-settled-away,
+       wake-inside-but-off; tests/bias_bench.test, wake-reference-off); lna24's own wake bench is open
+       (step 4)
    * - R9
      - hold_cap_x10 may not build: the capacitor exceeds the single-MIM limit.
      - medium
      - Every cmim over 5,625 um2 drawn as parallel units.
-     - open: bias cell
+     - lna24_bias draws each cmim as m units of w x l in a region sized from its contents; the fault
+       hold_cap_x10 (ten units) builds, and signoff's fault check runs it against spec:bias_wake
    * - R10
      - The spiral's substrate C counted twice after extraction, or missing before it.
      - high
@@ -85,12 +89,14 @@ entry reads 'open' and names the step that will.
      - sg13_lv mirrors exceed 1.32 V between terminals in one enable state or the other.
      - high
      - lv devices only where every terminal pair stays within 1.32 V; hv elsewhere.
-     - open: bias cell
+     - lna24_bias: row bias_lv_stress at five corners, enabled and asleep, on the extracted netlist
+       (tests/bias_bench.test holds the figure against a second reading of the same nodes)
    * - R12
      - An rhigh reference breaks 5 mA at fast_hot.
      - high
      - rppd reference, tt current set from the worst corner factor plus 3 sigma.
-     - open: bias cell
+     - lna24_bias: rows bias_idd and bias_idd_mismatch; the budget in doc/lna24_bias.md lowered the stage
+       currents to 1.15 mA because the kit's HBT mismatch gives idd a sigma of 16%
    * - R13
      - The first work item depended on later steps.
      - medium
@@ -100,7 +106,8 @@ entry reads 'open' and names the step that will.
      - Base current through Rb moves Ic with beta.
      - medium
      - Matched N*Rb or a beta helper.
-     - open: bias cell
+     - lna24_bias has both: the follower MNF and RX = 20 x 4 kohm; rows bias_ic_q1 to bias_ic_q4 at five
+       corners, and tests/bias_bench.test holds Ic1 within 10% of the hand value
    * - R15
      - `size` reads tables that exist only in build/.
      - high
@@ -128,7 +135,8 @@ entry reads 'open' and names the step that will.
      - hold_cap_x10 never settles within the run and voids the bench.
      - medium
      - The run length is reported as a lower bound when the envelope is still moving.
-     - open: step 4 (wake bench)
+     - partly: the bias cell's wake bench (tests/bias.test, wake-still-moving; tests/bias_bench.test,
+       wake-hold-x10 exits 0 above 200 ns); lna24's own wake bench is open (step 4)
    * - R20
      - Le existed only in the wire table, so pre-layout runs saw no Le.
      - high

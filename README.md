@@ -4,6 +4,8 @@ A Tcl sizing tool for RF blocks on IHP SG13G2 (ngspice 45, xschem 3.4, KLayout 0
 - `make lna`: the main job on lna24. It builds netlists, layouts and the own extracted netlists from source and runs `signoff run signoff/lna24.toml`.
 - `make test`: all tests; the last line is 'N passed, N failed'.
 - `make extract`: the own extraction of every cell that holds a spiral, and of the proof cells, into build/extracted/ (doc/extraction.md).
+- `make crossings`: the benches of lna24_bias at the corner crossings, on signoff's extraction of its layout (doc/corner_crossings.md); not part of CI.
+- `tclsh tools/benches/lna24_bias.tcl op|wake --corner NAME --netlist PATH --folder DIR`: a bench of the bias cell (doc/lna24_bias.md) by hand; under `signoff run` the same command takes the corner and netlist from signoff.
 - `make legal-spirals`: measures the legal set of the kit's spiral PCells (doc/legal_spirals.md); it takes tens of minutes and is not part of CI.
 
 PDK_ROOT must name the folder that holds the ihp-sg13g2 kit; the Makefile sets PDK=ihp-sg13g2 for ngspice and the kit's tools. `make deps` installs the Debian packages that the project uses and the machine lacks, and `make kpex` makes the Python 3.12 venv with klayout-pex (KPEX) in build/venv/kpex (Python 3.12 from PATH or from pyenv). The extractor runs under `$PYTHON_EXE`, or `python3`, with the klayout module.

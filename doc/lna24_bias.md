@@ -1,0 +1,135 @@
+# lna24_bias: bias, enable and fast wake
+
+lna24_bias biases the four HBTs of lna24 and switches them. With EN high it sets the collector
+currents of the two gain stages (Q1 of stage 1 and Q3 of the current-reuse stage 2) and the base voltages
+of the stacked devices (the cascode Q2 and the upper device Q4). With EN low it draws leakage only,
+and every HBT base is held at VSS. The schematic is designs/lna24/xschem/lna24_bias.sch, the layout
+designs/lna24/layout/lna24_bias.py (149.6 um x 125.7 um), which takes every size from the netlisted
+schematic.
+
+![lna24_bias schematic](lna24_bias_schematic.svg)
+
+## Ports
+
+| port | direction | use |
+|---|---|---|
+| EN | in | 0 V asleep, 2.5 V awake |
+| VDD | supply | 2.5 V |
+| VSS | supply | ground and substrate |
+| VB1 | out | Q1's base, through RB1B (2 kohm) from the hold node H1 |
+| VB2 | out | Q2's base, bypassed by C2 (1 pF) in the cell |
+| VB3 | out | Q3's base, through RB3B (2 kohm) from the hold node H3 |
+| VB4 | out | Q4's base, through RB4 (2 kohm) from VB2 |
+
+The stage devices are planned as Q1 = Q3 = npn13G2l (Nx 4, le 2.5 um) and Q2 = Q4 = npn13G2 (Nx 2),
+at 1.15 mA each. The benches load the outputs with exactly these devices, stacked as in lna24 (Q1 under
+Q2, Q3 under Q4, the upper collectors at VDD), with the planned coupling and bypass capacitors.
+
+## Design
+
+**Reference.** A delta-VBE core sets I0 = VT ln 8 / RP. QA is one npn13G2v and QB eight more in
+parallel, drawn as one row of eight around QA; RP is rppd. The pmosHV mirror MP1/MP2 closes the loop,
+whose gain is 1 / (1 + ln 8) = 0.32. The core current is proportional to absolute temperature, so the
+transconductance of the stage devices (gm = Ic / VT) follows only rppd's spread, not the temperature.
+npn13G2v is used in the core because QB's collector sits near 1.3 V, too close to the 1.4 V BVCEO of
+npn13G2.
+
+**Gain devices.** MP3 feeds eight times I0 into the reference QR, an npn13G2l of one emitter with
+le 2.5 um, which is a quarter of Q1. The drop over RE in QR's emitter, 8 I0 RE = 8 ln 8 (RE / RP) VT, is
+itself proportional to VT, so Q1 runs at k = exp(8 ln 8 RE / RP) times QR's current density at every
+temperature. With RE / RP = 0.0979, k = 5.1 and Ic1 = 4 k 8 I0 = 1.16 mA. The reference then needs
+56 uA where a plain area ratio would need 290 uA. The cost is that an error of I0 reaches Ic1
+multiplied by 1 + ln k = 2.6.
+
+The follower MNF (nmosHV) is the beta helper. It buffers QR's collector D1 onto F, which drives
+QR's base through RX and the bases of Q1 and Q3 through 4 kohm each (RB1A + RB1B, RB3A + RB3B).
+RX is 20 times 4 kohm because QR carries a twentieth of Q1's current, so both base currents drop the
+same voltage and Ic1 does not move with beta (249 to 1007 over the corners). QC, an npn13G2 with its
+base on VB2, holds QR's collector-emitter voltage near 1.25 V, below BVCEO. Q3 is planned equal to Q1
+and shares the reference.
+
+**Hold network.** RB1A and CH1 (5 pF, one cmim of 57.7 um x 57.7 um) filter F before RB1B feeds
+Q1's base, so the noise of the reference and of RB1A is shorted at 24 GHz and only RB1B's 2 kohm is
+seen at the base. RB1A x CH1 = 10 ns is the wake time constant. The same network serves Q3. Each cmim
+is drawn as m units of w x l, so a hold capacitor above the kit's single-MIM limit (5,625 um2) is
+built from units.
+
+**Cascode bases.** A string from VDD through the switch MPS, RT, the diode QD and RM sets
+VB2 = V(M) + VBE. QD is an npn13G2 like Q2 at a lower density, and V(M) puts Q2's emitter, and Q4's,
+at 1.25 V at tt, half the supply, so that neither device of a stack exceeds BVCEO.
+
+**Enable and start-up.** MPI and MNI invert EN into ENB. Asleep, MPG pulls the mirror gate PG to
+VDD, MPS opens the string, and nmosHV switches pull A, SU, NG, D1, F and VB2 to VSS; through the
+resistors this holds VB1, VB3, VB4 and every HBT base at VSS. At the edge MS1 injects current into A
+through MSS while SU is low. MS2 copies the core current into SU against the weak sink MS3, so SU
+rises and MS1 lets go only once the mirror really conducts. A first start-up that sensed D1 instead
+failed on the extracted netlist at tt, slow_hot and fast_hot: D1 charged through MP3 before the core
+had latched, the kick stopped, and the core stayed off while .op showed it running.
+
+**Stress rule.** Every gate that EN or ENB drives and every device on a node that can exceed
+1.32 V is sg13_hv. The two sg13_lv devices are the NMOS diode MN0 and the follower's sink MNS, whose
+terminals stay at or below V(F) in both states.
+
+## Current budget
+
+The tt current is set from the worst corner factor and the mismatch spread, so that the whole
+block stays under the 5 mA of the specification's idd row at fast_hot:
+
+    Itt <= 5 mA / (f_fast_hot (1 + 3 sigma))
+
+with f_fast_hot = 3.295 mA / 2.465 mA = 1.337 (signoff run, row bias_idd) and sigma = 15.5% of idd from
+300 mismatch samples at tt (`signoff sim signoff/lna24.toml bias_op --schematic --corner tt --samples
+300`, sigma 0.382 mA). That gives 2.55 mA. The first budget planned 1.6 mA for each stage, 3.5 mA with
+the bias network, which would reach 6.9 mA, so the stage devices are set to 1.15 mA: 2.47 mA at tt
+including the cell's 0.15 mA. The spread is large because the kit models HBT mismatch as a 10% area
+sigma for each instance, whatever its size, so Q1's own area moves its current by 10% before the
+reference adds anything.
+
+## Wake
+
+The S21 of lna24 follows the product of the transconductances of its three gain devices (Q1, Q3,
+Q4), and each gm follows its collector current. If the currents settle together, S21 stays within
+1 dB of its final value while each current lies within 10^(+-1/60) of its own final value, that is from
+0.9624 to 1.0391 of it. The first budget's 12% of Ic for 1 dB is the same rule for one device. The wake
+figure is the time from EN's edge to the last moment any of Q1 to Q4 lies outside that band, against the
+steady-state current from .op with EN high in the same deck. A current still moving toward steady state
+at the end of the 1 us run reads the run length as a lower bound. One that settled away from steady state
+(more than 0.5 dB of S21 off and less than 0.2 dB of movement in the last 100 ns) or moves away from it
+fails the bench.
+
+By hand, H1 charges through RB1A with tau = 10 ns and needs ln(1 / 0.0376) = 3.3 tau to enter the band
+from zero, after the reference and VB2 have started. The bench reads 77 to 117 ns on the extracted netlist.
+Ten times CH1 gives tau = 100 ns and 532 to 860 ns, which is the planted fault hold_cap_x10.
+
+## Results
+
+Rows of signoff/lna24.toml with cell lna24_bias, from `signoff run signoff/lna24.toml` on signoff's Magic
+extraction of the layout (SIGNOFF OPEN, with every lna24_bias row met). The limits are derived from the
+specification's rows as the about texts of the rows state. A stage current ratio of 2.02 is 5 mA over the
+2.47 mA that the cell and its loads draw at tt.
+
+| row | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | 10 samples at tt |
+|---|---|---|---|---|---|---|---|
+| bias_idd (mA) | at most 5 | 2.465 | 2.558 | 1.719 | 3.295 | 2.236 | 1.961 to 3.210 |
+| bias_icell (mA) | at most 0.3 | 0.148 | 0.161 | 0.114 | 0.184 | 0.137 | 0.144 to 0.160 |
+| bias_isleep (uA) | at most 1 | 0.000076 | 0.00011 | 0.000075 | 0.00025 | 0.000076 | 0.000076 |
+| bias_lv_stress (V) | at most 1.32 | 0.801 | 0.774 | 0.857 | 0.748 | 0.848 | |
+| bias_vce_margin (V) | at least 0 | 0.118 | 0.109 | 0.125 | 0.088 | 0.125 | |
+| bias_ic_q1 (of 1.15 mA) | at most 2.02 | 1.009 | 1.046 | 0.699 | 1.355 | 0.913 | 0.768 to 1.442 |
+| bias_ic_q3 (of 1.15 mA) | at most 2.02 | 1.008 | 1.045 | 0.699 | 1.354 | 0.913 | 0.814 to 1.219 |
+| bias_wake (ns) | at most 200 | 93.1 | 96.0 | 117.0 | 77.4 | 86.8 | |
+
+Q2 and Q4 follow Q1 and Q3 within 0.3%. At slow_cold the stage currents fall to 0.70 of plan, while their
+transconductance is 0.90 of the tt value because VT falls with the temperature. The corner crossings are
+in doc/corner_crossings.md.
+
+Hand checks, each run in CI:
+
+| figure | hand | simulated | test |
+|---|---|---|---|
+| V(B), the PTAT voltage at 27 C | VT ln 8 = 53.75 mV | 55.3 mV | tests/bias_bench.test, op-ptat-hand (5%) |
+| Ic1 at tt | 4 k 8 I0 = 1.159 mA with rppd at 260 ohm per square | 1.160 mA | tests/bias_bench.test, op-q1-hand (10%) |
+| band for 1 dB over three devices | 0.96235 to 1.03912 | same | tests/bias.test, band-three |
+| wake of an exponential with tau 10 ns, from below | 3.279 tau = 32.79 ns | 32.79 ns | tests/bias.test, wake-rising |
+| the same from above, overshoot 0.5 | 2.548 tau = 25.48 ns | 25.48 ns | tests/bias.test, wake-falling |
+| lv_mos_v_max | largest of V(F), V(NG), V(F) - V(NG) | same within 1 uV | tests/bias_bench.test, op-lv-second-method |
