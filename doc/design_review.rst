@@ -74,8 +74,10 @@ entry reads 'open' and names the step that will.
      - hold_cap_x10 may not build: the capacitor exceeds the single-MIM limit.
      - medium
      - Every cmim over 5,625 um2 drawn as parallel units.
-     - lna24_bias draws each cmim as m units of w x l in a region sized from its contents; the fault
-       hold_cap_x10 (ten units) builds, and signoff's fault check runs it against spec:bias_wake
+     - lna24_bias draws each cmim as m units of w x l in a region sized from its contents
+       (tests/bias_layout.test, layout-units); the copy with hold_cap_x10 (ten units, 325.7 um x 244.4 um)
+       passed drc and lvs in a run by hand (`signoff run --only drc,lvs` on the patched copy), and signoff's
+       fault check catches it on spec:bias_wake (534 to 861 ns)
    * - R10
      - The spiral's substrate C counted twice after extraction, or missing before it.
      - high
@@ -96,7 +98,7 @@ entry reads 'open' and names the step that will.
      - high
      - rppd reference, tt current set from the worst corner factor plus 3 sigma.
      - lna24_bias: rows bias_idd and bias_idd_mismatch; the budget in doc/lna24_bias.md lowered the stage
-       currents to 1.15 mA because the kit's HBT mismatch gives idd a sigma of 16%
+       currents to 1.15 mA because the kit's HBT mismatch gives idd a sigma of 15%
    * - R13
      - The first work item depended on later steps.
      - medium

@@ -31,9 +31,9 @@ NMOS = [('XMNI', 'nmosHV', 'EN', 'VSS', 'ENB'), ('XMDA', 'nmosHV', 'ENB', 'VSS',
 # HBT row, QA in the middle of QB1..QB8: instance, PCell, collector, base, emitter
 NPN = [(f'XQB{i}', 'npn13G2V', 'PG', 'A', 'B') for i in range(1, 5)] + [('XQA', 'npn13G2V', 'A', 'A', 'VSS')] + \
       [(f'XQB{i}', 'npn13G2V', 'PG', 'A', 'B') for i in range(5, 9)] + \
-      [('XQC', 'npn13G2', 'D1', 'VB2', 'ER'), ('XQR', 'npn13G2L', 'ER', 'BR', 'E0'), ('XQD', 'npn13G2', 'VB2', 'VB2', 'M')]
+      [('XQC', 'npn13G2', 'D1', 'VQ', 'ER'), ('XQR', 'npn13G2L', 'ER', 'BR', 'E0'), ('XQD', 'npn13G2', 'VQ', 'VQ', 'M')]
 # rppd row: instance, net of the first pin (bottom left), net of the other
-RES = [('XRP', 'VSS', 'B'), ('XRE', 'E0', 'VSS'), ('XRX', 'F', 'BR'), ('XRM', 'M', 'VSS'), ('XRT', 'T', 'VB2'),
+RES = [('XRP', 'VSS', 'B'), ('XRE', 'E0', 'VSS'), ('XRX', 'F', 'BR'), ('XRM', 'M', 'VSS'), ('XRT', 'T', 'VB2'), ('XRQ', 'VQ', 'VB2'),
        ('XRB1A', 'F', 'H1'), ('XRB1B', 'VB1', 'H1'), ('XRB3A', 'F', 'H3'), ('XRB3B', 'VB3', 'H3'), ('XRB4', 'VB4', 'VB2')]
 # MIMs, left to right: instance, net of the top plate (the bottom plate is VSS)
 CAPS = [('XCH1', 'H1'), ('XCH3', 'H3'), ('XC2', 'VB2')]
@@ -500,7 +500,8 @@ trunks.append(Trunk('PG', pin_x('XQB8', 'PG') + 2.0, TRUNK, [main, n3]))
 trunks.append(Trunk('D1', pin_x('XQC', 'D1'), TRUNK, [main, n3]))
 trunks.append(Trunk('F', pin_x('XRX', 'F'), TRUNK, [main, n3]))
 trunks.append(Trunk('T', pin_x('XRT', 'T'), TRUNK, [main, n3]))
-trunks.append(Trunk('VB2', pin_x('XQD', 'VB2'), TRUNK, [main, n2, n3, n4]))
+trunks.append(Trunk('VB2', pin_x('XRQ', 'VB2'), TRUNK, [main, n3, n4]))
+trunks.append(Trunk('VQ', pin_x('XQD', 'VQ'), TRUNK, [n2, n3]))
 trunks.append(Trunk('BR', pin_x('XQR', 'BR'), TRUNK, [n2, n3]))
 
 # tracks; the port EN reaches the left edge and VB1..VB4 the right edge

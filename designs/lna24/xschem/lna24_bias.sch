@@ -142,7 +142,6 @@ N 1960 -450 1968 -450 {}
 N 1960 -420 1968 -420 {}
 N 1960 -390 1960 -290 {}
 N 1960 -230 1960 -180 {}
-N 1960 -180 1960 -120 {}
 N 1960 -180 2140 -180 {}
 N 1960 -120 1960 -90 {}
 N 1960 -60 2040 -60 {}
@@ -163,10 +162,12 @@ N 2380 380 2640 380 {}
 N 2388 -120 2388 -90 {}
 N 2640 -220 2640 -180 {}
 N 2640 -120 2640 -100 {}
-N 2620 -150 2640 -150 {}
+N 2560 -150 2640 -150 {}
 N 2800 -200 2800 -180 {}
 N 2800 -120 2800 -100 {}
-N 2800 -150 2820 -150 {}
+N 2800 -180 2808 -180 {}
+N 2800 -150 2808 -150 {}
+N 2808 -180 2808 -150 {}
 N 2900 -30 2900 -10 {}
 N 2900 50 2900 70 {}
 N 2900 20 2908 20 {}
@@ -280,16 +281,16 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 120 0 0 1 {name=p8 lab=ENB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 1 {name=MP1
-l=1u
-w=2u
-ng=1
+l=2u
+w=4u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -420 0 0 {name=MP2
-l=1u
-w=2u
-ng=1
+l=2u
+w=4u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -388,15 +389,15 @@ C {lab_wire.sym} 1288 140 0 0 {name=p23 lab=VSS}
 C {lab_wire.sym} 1460 120 0 0 {name=p24 lab=B}
 C {sg13g2_pr/rppd.sym} 1460 270 0 0 {name=RP
 w=0.5u
-l=14.73u
+l=7.23u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=7.709k}
+value=3.855k}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -420 0 0 {name=MP4
-l=1u
+l=2u
 w=2u
 ng=1
 m=1
@@ -437,6 +438,16 @@ b=0
 m=1
 value=5.535k}
 C {lab_wire.sym} 1960 -330 0 0 {name=p29 lab=T}
+C {sg13g2_pr/rppd.sym} 1960 -150 0 0 {name=RQ
+w=0.5u
+l=6.54u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+value=3.500k}
+C {lab_wire.sym} 1930 -120 0 0 {name=p89 lab=VQ}
 C {sg13g2_pr/npn13G2.sym} 1940 -60 0 0 {name=QD
 model=npn13G2
 spiceprefix=X
@@ -444,13 +455,13 @@ Nx=1}
 C {lab_pin.sym} 2040 -60 0 1 {name=p30 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1960 80 0 0 {name=RM
 w=0.5u
-l=16.5u
+l=13.9u
 model=rppd
 body=VSS
 spiceprefix=X
 b=2
 m=1
-value=26.32k}
+value=22.32k}
 C {lab_wire.sym} 1960 20 0 0 {name=p31 lab=M}
 C {sg13g2_pr/cap_cmim.sym} 2140 -120 0 0 {name=C2
 model=cap_cmim
@@ -468,7 +479,7 @@ spiceprefix=X}
 C {lab_pin.sym} 2340 -120 0 0 {name=p32 lab=ENB}
 C {lab_pin.sym} 2480 -180 0 1 {name=p33 lab=VB2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2920 -420 0 0 {name=MS2
-l=1u
+l=2u
 w=4u
 ng=2
 m=1
@@ -500,10 +511,9 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 2640 -220 0 0 {name=p37 lab=SK}
 C {lab_pin.sym} 2640 -100 0 0 {name=p80 lab=A}
-C {lab_pin.sym} 2620 -150 0 0 {name=p81 lab=VDD}
+C {lab_pin.sym} 2560 -150 0 0 {name=p81 lab=VDD}
 C {lab_pin.sym} 2800 -200 0 1 {name=p82 lab=VDD}
 C {lab_pin.sym} 2800 -100 0 1 {name=p83 lab=SK}
-C {lab_pin.sym} 2820 -150 0 1 {name=p84 lab=VDD}
 C {lab_pin.sym} 2980 -320 0 1 {name=p85 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 20 0 0 {name=MDS
 l=0.5u
@@ -516,7 +526,7 @@ C {lab_pin.sym} 2860 20 0 0 {name=p86 lab=ENB}
 C {lab_pin.sym} 2900 -30 0 1 {name=p87 lab=SU}
 C {lab_pin.sym} 2900 70 0 1 {name=p88 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -420 0 0 {name=MP3
-l=1u
+l=2u
 w=16u
 ng=8
 m=1
@@ -528,7 +538,7 @@ model=npn13G2
 spiceprefix=X
 Nx=1}
 C {lab_wire.sym} 3220 -260 0 0 {name=p39 lab=D1}
-C {lab_pin.sym} 3260 -60 0 1 {name=p40 lab=VB2}
+C {lab_pin.sym} 3260 -60 0 1 {name=p40 lab=VQ}
 C {lab_pin.sym} 3140 -60 0 0 {name=p41 lab=VSS}
 C {sg13g2_pr/npn13G2l.sym} 3240 80 0 1 {name=QR
 model=npn13G2l
@@ -541,13 +551,13 @@ C {lab_wire.sym} 3220 10 0 0 {name=p42 lab=ER}
 C {lab_pin.sym} 3140 80 0 0 {name=p43 lab=VSS}
 C {sg13g2_pr/rppd.sym} 3220 220 0 0 {name=RE
 w=2u
-l=5.72u
+l=5.64u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=776.4}
+value=766.0}
 C {lab_wire.sym} 3220 150 0 0 {name=p44 lab=E0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3030 -160 0 0 {name=MDD
 l=0.5u

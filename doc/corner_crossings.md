@@ -13,13 +13,15 @@ rows in signoff/lna24.toml, so no crossing is added as a corner.
 
 | crossing | MOS | HBT | RES, CAP | temp | idd (mA) | icell (mA) | isleep (uA) | lv_mos_v_max (V) | VCE margin (V) | Ic1 / 1.15 mA | t_wake (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_rcfast_hot | ss | wcs | bcs | 85 C | 3.063 | 0.195 | 0.00011 | 0.780 | 0.074 | 1.252 | 73.5 |
-| slow_rcfast_cold | ss | wcs | bcs | -40 C | 2.062 | 0.137 | 0.000075 | 0.861 | 0.103 | 0.838 | 87.6 |
-| fast_rcslow_hot | ff | bcs | wcs | 85 C | 2.716 | 0.152 | 0.00025 | 0.741 | 0.065 | 1.116 | 103.1 |
-| fast_rcslow_cold | ff | bcs | wcs | -40 C | 1.844 | 0.114 | 0.000076 | 0.843 | 0.109 | 0.753 | 117.0 |
+| slow_rcfast_hot | ss | wcs | bcs | 85 C | 3.063 | 0.214 | 0.00011 | 0.780 | 0.070 | 1.244 | 77.5 |
+| slow_rcfast_cold | ss | wcs | bcs | -40 C | 2.055 | 0.150 | 0.000075 | 0.860 | 0.098 | 0.829 | 88.2 |
+| fast_rcslow_hot | ff | bcs | wcs | 85 C | 2.792 | 0.169 | 0.00021 | 0.742 | 0.102 | 1.142 | 105.2 |
+| fast_rcslow_cold | ff | bcs | wcs | -40 C | 1.838 | 0.125 | 0.000076 | 0.843 | 0.134 | 0.745 | 117.0 |
 
-The least VCE margin, 0.065 V at fast_rcslow_hot, belongs to the reference QR. The lowest current, 0.75 of
-plan at fast_rcslow_cold, is within the spread of the corners themselves (0.70 at slow_cold).
+The least VCE margin, 0.070 V at slow_rcfast_hot, belongs to the upper device Q4 of stage 2 (Q2 has
+0.080 V), where node S sits at 1.17 V. The lowest
+current, 0.75 of plan at fast_rcslow_cold, lies within the spread of the corners themselves (0.70 at
+slow_cold).
 
 ## Not run yet
 

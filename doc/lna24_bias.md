@@ -4,7 +4,7 @@ lna24_bias biases the four HBTs of lna24 and switches them. With EN high it sets
 currents of the two gain stages (Q1 of stage 1 and Q3 of the current-reuse stage 2) and the base voltages
 of the stacked devices (the cascode Q2 and the upper device Q4). With EN low it draws leakage only,
 and every HBT base is held at VSS. The schematic is designs/lna24/xschem/lna24_bias.sch, the layout
-designs/lna24/layout/lna24_bias.py (149.6 um x 125.7 um), which takes every size from the netlisted
+designs/lna24/layout/lna24_bias.py (149.6 um x 127.0 um), which takes every size from the netlisted
 schematic.
 
 ![lna24_bias schematic](lna24_bias_schematic.svg)
@@ -34,19 +34,20 @@ transconductance of the stage devices (gm = Ic / VT) follows only rppd's spread,
 npn13G2v is used in the core because QB's collector sits near 1.3 V, too close to the 1.4 V BVCEO of
 npn13G2.
 
-**Gain devices.** MP3 feeds eight times I0 into the reference QR, an npn13G2l of one emitter with
-le 2.5 um, which is a quarter of Q1. The drop over RE in QR's emitter, 8 I0 RE = 8 ln 8 (RE / RP) VT, is
-itself proportional to VT, so Q1 runs at k = exp(8 ln 8 RE / RP) times QR's current density at every
-temperature. With RE / RP = 0.0979, k = 5.1 and Ic1 = 4 k 8 I0 = 1.16 mA. The reference then needs
-56 uA where a plain area ratio would need 290 uA. The cost is that an error of I0 reaches Ic1
-multiplied by 1 + ln k = 2.6.
+**Gain devices.** MP3 feeds four times I0 into the reference QR, an npn13G2l of one emitter with
+le 2.5 um, which is a quarter of Q1. The drop over RE in QR's emitter, 4 I0 RE = 4 ln 8 (RE / RP) VT, is
+itself proportional to VT, so Q1 runs at k = exp(4 ln 8 RE / RP) times QR's current density at every
+temperature. With RE / RP = 0.199 (766 ohm and 3.86 kohm), k = 5.2 and Ic1 = 4 k 4 I0 = 1.16 mA. The
+reference then needs 56 uA where a plain area ratio would need 290 uA. The cost is that an error of I0
+reaches Ic1 multiplied by 1 + ln k = 2.7.
 
 The follower MNF (nmosHV) is the beta helper. It buffers QR's collector D1 onto F, which drives
 QR's base through RX and the bases of Q1 and Q3 through 4 kohm each (RB1A + RB1B, RB3A + RB3B).
 RX is 20 times 4 kohm because QR carries a twentieth of Q1's current, so both base currents drop the
 same voltage and Ic1 does not move with beta (249 to 1007 over the corners). QC, an npn13G2 with its
-base on VB2, holds QR's collector-emitter voltage near 1.25 V, below BVCEO. Q3 is planned equal to Q1
-and shares the reference.
+base on VQ, 0.2 V below VB2, holds QR's collector-emitter voltage near 1.1 V, below BVCEO and close to
+Q1's 1.25 V. With its base on VB2 itself, QC's base-collector junction was forward biased by up to
+0.52 V (fast_hot). Q3 is planned equal to Q1 and shares the reference.
 
 **Hold network.** RB1A and CH1 (5 pF, one cmim of 57.7 um x 57.7 um) filter F before RB1B feeds
 Q1's base, so the noise of the reference and of RB1A is shorted at 24 GHz and only RB1B's 2 kohm is
@@ -54,9 +55,9 @@ seen at the base. RB1A x CH1 = 10 ns is the wake time constant. The same network
 is drawn as m units of w x l, so a hold capacitor above the kit's single-MIM limit (5,625 um2) is
 built from units.
 
-**Cascode bases.** A string from VDD through the switch MPS, RT, the diode QD and RM sets
-VB2 = V(M) + VBE. QD is an npn13G2 like Q2 at a lower density, and V(M) puts Q2's emitter, and Q4's,
-at 1.25 V at tt, half the supply, so that neither device of a stack exceeds BVCEO.
+**Cascode bases.** A string from VDD through the switch MPS, RT, RQ, the diode QD and RM sets
+VB2 = V(M) + VBE + I RQ. QD is an npn13G2 like Q2 at a lower density, and the string puts Q2's emitter,
+and Q4's, at 1.25 V at tt, half the supply, so that neither device of a stack exceeds BVCEO.
 
 **Enable and start-up.** MPI and MNI invert EN into ENB. Asleep, MPG pulls the mirror gate PG to
 VDD, MPS opens the string, and nmosHV switches pull A, SU, NG, D1, F and VB2 to VSS; through the
@@ -77,13 +78,19 @@ block stays under the 5 mA of the specification's idd row at fast_hot:
 
     Itt <= 5 mA / (f_fast_hot (1 + 3 sigma))
 
-with f_fast_hot = 3.295 mA / 2.465 mA = 1.337 (signoff run, row bias_idd) and sigma = 15.5% of idd from
+with f_fast_hot = 3.341 mA / 2.477 mA = 1.349 (signoff run, row bias_idd) and sigma = 15.1% of idd from
 300 mismatch samples at tt (`signoff sim signoff/lna24.toml bias_op --schematic --corner tt --samples
-300`, sigma 0.382 mA). That gives 2.55 mA. The first budget planned 1.6 mA for each stage, 3.5 mA with
-the bias network, which would reach 6.9 mA, so the stage devices are set to 1.15 mA: 2.47 mA at tt
-including the cell's 0.15 mA. The spread is large because the kit models HBT mismatch as a 10% area
+300`, sigma 0.374 mA). That gives 2.55 mA. The first budget planned 1.6 mA for each stage, 3.5 mA with
+the bias network, which would reach 6.9 mA, so the stage devices are set to 1.15 mA: 2.48 mA at tt
+including the cell's 0.16 mA. The spread is large because the kit models HBT mismatch as a 10% area
 sigma for each instance, whatever its size, so Q1's own area moves its current by 10% before the
-reference adds anything.
+reference adds anything. The distribution has a tail: the largest of the 300 samples draws 4.74 mA at tt
+(sample 29, where the PTAT voltage across RP reads 72 mV instead of 55 mV); the next is 3.45 mA.
+
+The mirror devices MP1 to MP4 and MS2 share one finger of 2 um x 2 um. With I0 at 7 uA the cell woke in
+121 to 152 ns on the extracted netlist. Fingers 1 um long brought that to 77 to 117 ns, but the smaller
+MP1/MP2 pair raised the tail to 5.10 mA over the same 300 samples. So the fingers went back to 2 um and
+the core current was doubled to 14 uA, which charges the mirror gates as fast (81 to 117 ns).
 
 ## Wake
 
@@ -98,26 +105,26 @@ at the end of the 1 us run reads the run length as a lower bound. One that settl
 fails the bench.
 
 By hand, H1 charges through RB1A with tau = 10 ns and needs ln(1 / 0.0376) = 3.3 tau to enter the band
-from zero, after the reference and VB2 have started. The bench reads 77 to 117 ns on the extracted netlist.
-Ten times CH1 gives tau = 100 ns and 532 to 860 ns, which is the planted fault hold_cap_x10.
+from zero, after the reference and VB2 have started. The bench reads 81 to 117 ns on the extracted netlist.
+Ten times CH1 gives tau = 100 ns and 534 to 861 ns, which is the planted fault hold_cap_x10.
 
 ## Results
 
 Rows of signoff/lna24.toml with cell lna24_bias, from `signoff run signoff/lna24.toml` on signoff's Magic
 extraction of the layout (SIGNOFF OPEN, with every lna24_bias row met). The limits are derived from the
-specification's rows as the about texts of the rows state. A stage current ratio of 2.02 is 5 mA over the
-2.47 mA that the cell and its loads draw at tt.
+specification's rows as the about texts of the rows state. A stage current ratio of 2.01 is 5 mA over the
+2.48 mA that the cell and its loads draw at tt, rounded down.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | 10 samples at tt |
 |---|---|---|---|---|---|---|---|
-| bias_idd (mA) | at most 5 | 2.465 | 2.558 | 1.719 | 3.295 | 2.236 | 1.961 to 3.210 |
-| bias_icell (mA) | at most 0.3 | 0.148 | 0.161 | 0.114 | 0.184 | 0.137 | 0.144 to 0.160 |
-| bias_isleep (uA) | at most 1 | 0.000076 | 0.00011 | 0.000075 | 0.00025 | 0.000076 | 0.000076 |
-| bias_lv_stress (V) | at most 1.32 | 0.801 | 0.774 | 0.857 | 0.748 | 0.848 | |
-| bias_vce_margin (V) | at least 0 | 0.118 | 0.109 | 0.125 | 0.088 | 0.125 | |
-| bias_ic_q1 (of 1.15 mA) | at most 2.02 | 1.009 | 1.046 | 0.699 | 1.355 | 0.913 | 0.768 to 1.442 |
-| bias_ic_q3 (of 1.15 mA) | at most 2.02 | 1.008 | 1.045 | 0.699 | 1.354 | 0.913 | 0.814 to 1.219 |
-| bias_wake (ns) | at most 200 | 93.1 | 96.0 | 117.0 | 77.4 | 86.8 | |
+| bias_idd (mA) | at most 5 | 2.477 | 2.589 | 1.725 | 3.341 | 2.210 | 1.703 to 3.051 |
+| bias_icell (mA) | at most 0.3 | 0.163 | 0.178 | 0.125 | 0.204 | 0.150 | 0.150 to 0.179 |
+| bias_isleep (uA) | at most 1 | 0.000076 | 0.00011 | 0.000075 | 0.00021 | 0.000076 | 0.000076 |
+| bias_lv_stress (V) | at most 1.32 | 0.801 | 0.774 | 0.856 | 0.748 | 0.847 | |
+| bias_vce_margin (V) | at least 0 | 0.144 | 0.102 | 0.120 | 0.126 | 0.149 | |
+| bias_ic_q1 (of 1.15 mA) | at most 2.01 | 1.008 | 1.052 | 0.697 | 1.366 | 0.896 | 0.651 to 1.245 |
+| bias_ic_q3 (of 1.15 mA) | at most 2.01 | 1.007 | 1.052 | 0.696 | 1.365 | 0.896 | 0.702 to 1.255 |
+| bias_wake (ns) | at most 200 | 94.7 | 98.3 | 116.8 | 81.0 | 87.4 | |
 
 Q2 and Q4 follow Q1 and Q3 within 0.3%. At slow_cold the stage currents fall to 0.70 of plan, while their
 transconductance is 0.90 of the tt value because VT falls with the temperature. The corner crossings are
@@ -128,7 +135,7 @@ Hand checks, each run in CI:
 | figure | hand | simulated | test |
 |---|---|---|---|
 | V(B), the PTAT voltage at 27 C | VT ln 8 = 53.75 mV | 55.3 mV | tests/bias_bench.test, op-ptat-hand (5%) |
-| Ic1 at tt | 4 k 8 I0 = 1.159 mA with rppd at 260 ohm per square | 1.160 mA | tests/bias_bench.test, op-q1-hand (10%) |
+| Ic1 at tt | 4 k 4 I0 = 1.190 mA from rppd's 260 ohm per square, contact heads left out | 1.159 mA | tests/bias_bench.test, op-q1-hand (10%) |
 | band for 1 dB over three devices | 0.96235 to 1.03912 | same | tests/bias.test, band-three |
 | wake of an exponential with tau 10 ns, from below | 3.279 tau = 32.79 ns | 32.79 ns | tests/bias.test, wake-rising |
 | the same from above, overshoot 0.5 | 2.548 tau = 25.48 ns | 25.48 ns | tests/bias.test, wake-falling |
