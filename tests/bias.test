@@ -99,6 +99,11 @@ test wake-garbled {a garbled current fails} -body {
     lset values 20 1.2mA
     wake $times $values 1e-3 10e-9
 } -returnCodes error -match glob -result {*not a number*}
+test wake-nan {a nan current fails rather than reading as inside the band} -body {
+    lassign [rising 10e-9 1.0] times values
+    lset values end nan
+    wake $times $values 1e-3 10e-9
+} -returnCodes error -match glob -result {*not a number*}
 test wake-lengths {unequal lists fail} -body {
     lassign [rising 10e-9 1.0] times values
     wake $times [lrange $values 1 end] 1e-3 10e-9
@@ -113,10 +118,14 @@ test wake-order {time points out of order fail} -body {
 set cases [file join $::root tests cases bias_netlist.spice]
 test devices-lv {lv devices of lna24_bias only, continuation joined} -body {
     devices $cases lna24_bias sg13_lv_*
-} -result {{XMN0 sg13_lv_nmos {NG NG VSS VSS}} {XMNS sg13_lv_pmos {F NG VSS VSS}}}
+} -result {{xmn0 sg13_lv_nmos {ng ng vss vss}} {xmns sg13_lv_pmos {f ng vss vss}}}
 test devices-hbt {HBTs of every variant} -body {
     lmap d [devices $cases lna24_bias npn13G2*] { lindex $d 1 }
-} -result {npn13G2l npn13G2v}
+} -result {npn13g2l npn13g2v}
+test devices-top {instances outside every subckt, for a bench body} -body {
+    set path [makeFile ".subckt cell A\nXQ9 A A 0 0 npn13G2 Nx=1\n.ends\nXQ1 X1 VB1 0 0 npn13G2l Nx=4\nXDUT A cell\n" top.spice]
+    devices $path {} npn13G2*
+} -result {{xq1 npn13g2l {x1 vb1 0 0}}}
 test devices-missing-cell {no such subckt fails} -body { devices $cases lna24 sg13_lv_* } -returnCodes error -match glob -result {no .subckt*}
 test devices-missing-file {a missing netlist fails} -body { devices /nonexistent.spice lna24_bias * } -returnCodes error -match glob -result {netlist missing*}
 test devices-garbled {an instance line with no model fails} -body {
@@ -161,6 +170,9 @@ test raw-short {a value missing fails} -body {
 } -returnCodes error -match glob -result {*4 variables announced*}
 test raw-garbled {a garbled value fails} -body {
     rawpoint [rawcopy garbled.raw { string map {8.010640e-01 8.0106q} $text }]
+} -returnCodes error -match glob -result {*unparsed value line*}
+test raw-nan {a nan value fails} -body {
+    rawpoint [rawcopy nan.raw { string map {8.010640e-01 nan} $text }]
 } -returnCodes error -match glob -result {*unparsed value line*}
 test raw-points {two points fail} -body {
     rawpoint [rawcopy points.raw { string map {{No. Points: 1} {No. Points: 2}} $text }]

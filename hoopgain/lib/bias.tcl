@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require hoopgain::spice
 namespace eval ::hoopgain::bias {
     # BVCEO minimum of each variant in the kit's process specification, volts
     variable bvceo {npn13g2 1.4 npn13g2l 1.4 npn13g2v 2.2}
@@ -9,8 +10,13 @@ proc ::hoopgain::bias::Fail {message} {
     return -level 2 -code error -errorcode {HOOPGAIN BIAS} $message
 }
 
+# Tcl takes nan and inf for doubles; a simulator that prints them has failed
+proc ::hoopgain::bias::Finite {text} {
+    expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}
+}
+
 proc ::hoopgain::bias::Number {text what} {
-    if {![string is double -strict $text]} { Fail "$what is not a number: \"$text\"" }
+    if {![Finite $text]} { Fail "$what is not a number: \"$text\"" }
     return $text
 }
 
@@ -129,47 +135,19 @@ proc ::hoopgain::bias::Finish {times shares last edge db away drift settled drif
 }
 
 # devices NETLIST CELL PATTERN: {instance model nodes} of every instance inside .subckt CELL
-# (outside every .subckt when CELL is empty) whose model matches PATTERN, a case-insensitive glob
+# (outside every .subckt when CELL is empty) whose model matches PATTERN, a case-insensitive glob;
+# names come in lower case
 proc ::hoopgain::bias::devices {netlist cell pattern} {
     if {![file readable $netlist]} { Fail "netlist missing: $netlist" }
-    set f [open $netlist]
-    set text [read $f]
-    close $f
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
-    set top [expr {$cell eq {}}]
-    set inside $top
-    set seen $top
+    set subckts [::hoopgain::spice::subckts $netlist]
+    set cell [string tolower $cell]
+    if {![dict exists $subckts $cell]} { Fail "no .subckt $cell in $netlist" }
     set found {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string match {\**} [lindex $words 0]]} continue
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {!$top && [lindex $words 1] eq $cell}]
-            if {$inside} { set seen 1 }
-            continue
-        }
-        if {[string match .ends* $first]} { set inside $top; continue }
-        if {!$inside || ![string match x* $first]} continue
-        set positional {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} break
-            lappend positional $word
-        }
-        if {[llength $positional] < 2} { Fail "unreadable instance line in $netlist: $line" }
-        set model [lindex $positional end]
-        if {[string match -nocase $pattern $model]} {
-            lappend found [list [lindex $words 0] $model [lrange $positional 0 end-1]]
-        }
+    foreach instance [dict get $subckts $cell instances] {
+        lassign $instance name nodes model
+        if {![llength $nodes]} { Fail "unreadable instance line in $netlist: $name $model" }
+        if {[string match -nocase $pattern $model]} { lappend found [list $name $model $nodes] }
     }
-    if {!$seen} { Fail "no .subckt $cell in $netlist" }
     return $found
 }
 
@@ -264,7 +242,7 @@ proc ::hoopgain::bias::rawpoint {path} {
                     if {[llength $words] != 2 || [lindex $words 0] ne "0"} { Fail "$path: unparsed first value line: $line" }
                     set words [lrange $words 1 end]
                 }
-                if {[llength $words] != 1 || ![string is double -strict [lindex $words 0]]} { Fail "$path: unparsed value line: $line" }
+                if {[llength $words] != 1 || ![Finite [lindex $words 0]]} { Fail "$path: unparsed value line: $line" }
                 lappend values [lindex $words 0]
             }
         }

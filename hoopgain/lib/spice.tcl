@@ -62,4 +62,58 @@ proc ::hoopgain::spice::figures {text names} {
     }
     return $found
 }
+# lines PATH: the netlist's lines in lower case, continuations joined, comments and .control blocks out
+proc ::hoopgain::spice::lines {path} {
+    if {![file isfile $path]} {
+        return -code error -errorcode {HOOPGAIN SPICE} "netlist missing: $path"
+    }
+    set f [open $path]
+    set raw [split [read $f] \n]
+    close $f
+    set lines {}
+    set control 0
+    foreach line $raw {
+        set line [string tolower [string trim $line]]
+        if {$line eq {} || [string index $line 0] eq "*"} continue
+        if {[string match .control* $line]} { set control 1; continue }
+        if {[string match .endc* $line]} { set control 0; continue }
+        if {$control} continue
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# instance LINE: {name nodes model params} of an X line
+proc ::hoopgain::spice::instance {line} {
+    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+    set params [dict create]
+    set plain {}
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} { dict set params $key $value } else { lappend plain $word }
+    }
+    list [lindex $words 0] [lrange $plain 0 end-1] [lindex $plain end] $params
+}
+
+# subckts PATH: name -> {ports PORTS instances INSTANCES} for every .subckt of the netlist; the X
+# lines outside every .subckt stand under the empty name, with no ports
+proc ::hoopgain::spice::subckts {path} {
+    set subckts [dict create {} [dict create ports {} instances {}]]
+    set current {}
+    foreach line [lines $path] {
+        if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            set ports [lmap word [regexp -all -inline {\S+} $rest] { expr {[string first = $word] < 0 ? $word : [continue]} }]
+            set current $name
+            dict set subckts $name [dict create ports $ports instances {}]
+        } elseif {[string match .ends* $line]} {
+            set current {}
+        } elseif {[string index $line 0] eq "x"} {
+            dict with subckts $current { lappend instances [instance $line] }
+        }
+    }
+    return $subckts
+}
 package provide hoopgain::spice 0.1

@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require json
 package require hoopgain::units
+package require hoopgain::spice
 
 # sizes of a geometry (w, s, d) are in um, as the legal-set table writes them; d is the inner
 # diameter, flat to flat, of the kit's octagonal inductor2 and inductor3 PCells; values out are SI
@@ -548,57 +549,6 @@ proc ::hoopgain::spiral::writelibrary {path out} {
     close $f
 }
 
-# netlist reading for ground: lines joined, lower case, comments and control blocks out
-proc ::hoopgain::spiral::Lines {path} {
-    if {![file isfile $path]} { Fail "netlist missing: $path" }
-    set f [open $path]
-    set raw [split [read $f] \n]
-    close $f
-    set lines {}
-    set control 0
-    foreach line $raw {
-        set line [string tolower [string trim $line]]
-        if {$line eq {} || [string index $line 0] eq "*"} continue
-        if {[string match .control* $line]} { set control 1; continue }
-        if {[string match .endc* $line]} { set control 0; continue }
-        if {$control} continue
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# an instance line: {name nodes model params}
-proc ::hoopgain::spiral::Instance {line} {
-    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-    set params [dict create]
-    set plain {}
-    foreach word [lrange $words 1 end] {
-        if {[regexp {^([^=]+)=(.*)$} $word -> key value]} { dict set params $key $value } else { lappend plain $word }
-    }
-    list [lindex $words 0] [lrange $plain 0 end-1] [lindex $plain end] $params
-}
-
-proc ::hoopgain::spiral::Subckts {path} {
-    set subckts [dict create]
-    set current {}
-    foreach line [Lines $path] {
-        if {[regexp {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
-            set ports [lmap word [regexp -all -inline {\S+} $rest] { expr {[string first = $word] < 0 ? $word : [continue]} }]
-            set current $name
-            dict set subckts $name [dict create ports $ports instances {}]
-        } elseif {[string match .ends* $line]} {
-            set current {}
-        } elseif {$current ne {} && [string index $line 0] eq "x"} {
-            dict with subckts $current { lappend instances [Instance $line] }
-        }
-    }
-    return $subckts
-}
-
 proc ::hoopgain::spiral::Walk {subckts name path nodes} {
     set found {}
     set ports [dict get $subckts $name ports]
@@ -627,11 +577,11 @@ proc ::hoopgain::spiral::Walk {subckts name path nodes} {
 proc ::hoopgain::spiral::ground {to netlist bench path} {
     if {$to ni {shield substrate}} { Fail "ground goes to shield or substrate, not \"$to\"" }
     set all [dict get [readcards $path] cards]
-    set subckts [Subckts $netlist]
+    set subckts [::hoopgain::spice::subckts $netlist]
     set spirals {}
-    foreach line [Lines $bench] {
+    foreach line [::hoopgain::spice::lines $bench] {
         if {[string index $line 0] ne "x"} continue
-        lassign [Instance $line] element nodes model
+        lassign [::hoopgain::spice::instance $line] element nodes model
         if {[dict exists $subckts $model]} { lappend spirals {*}[Walk $subckts $model $element $nodes] }
     }
     if {![llength $spirals]} { Fail "no inductor2 or inductor3 under the instances of [Relative $bench]" }

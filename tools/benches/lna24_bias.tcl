@@ -67,12 +67,14 @@ proc deck {control} {
     return "* lna24_bias $::bench bench\n.include $header\n.include $netlist\n.include $body\n.control\n$control\n.endc\n.end\n"
 }
 
-# ports of lna24_bias as the bench connects them
-proc portmap {netlist} {
-    set text [readfile $netlist]
-    if {![regexp -line -nocase {^\.subckt\s+lna24_bias\s+(.*)$} $text -> ports]} { fail "no .subckt lna24_bias in $netlist" }
-    set ports [string tolower [regexp -all -inline {\S+} $ports]]
-    set nets {en vddc 0 vb1 vb2 vb3 vb4}
+# ports of lna24_bias as the bench's XDUT connects them
+proc portmap {netlist body} {
+    if {[catch {
+        set ports [dict get [::hoopgain::spice::subckts $netlist] lna24_bias ports]
+        set duts [lsearch -all -inline -index 0 [dict get [::hoopgain::spice::subckts $body] {} instances] xdut]
+    } message]} { fail $message }
+    if {[llength $duts] != 1} { fail "$body holds [llength $duts] XDUT instances, not one" }
+    set nets [lindex $duts 0 1]
     if {[llength $ports] != [llength $nets]} { fail "lna24_bias has ports $ports, the bench connects [llength $nets]" }
     set map [dict create]
     foreach port $ports net $nets { dict set map $port $net }
@@ -97,21 +99,12 @@ proc voltages {point map} {
     return [list $cell $top]
 }
 
-proc lower {devices} {
-    set out {}
-    foreach device $devices {
-        lassign $device name model nodes
-        lappend out [list $name $model [string tolower $nodes]]
-    }
-    return $out
-}
-
 switch $bench {
     op {
         if {[catch {
-            set lv [lower [::hoopgain::bias::devices $netlist lna24_bias sg13_lv_*]]
-            set hbt [lower [::hoopgain::bias::devices $netlist lna24_bias npn13G2*]]
-            set loads [lower [::hoopgain::bias::devices $body {} npn13G2*]]
+            set lv [::hoopgain::bias::devices $netlist lna24_bias sg13_lv_*]
+            set hbt [::hoopgain::bias::devices $netlist lna24_bias npn13G2*]
+            set loads [::hoopgain::bias::devices $body {} npn13G2*]
         } message]} { fail $message }
         if {![llength $lv]} { fail "no sg13_lv device in lna24_bias: lv_mos_v_max cannot be judged" }
         # values go through rawfiles: ngspice's notes on stderr can land inside printed lines
@@ -127,7 +120,7 @@ switch $bench {
         writefile [file join $folder op.sp] [deck $control]
         if {[catch {::hoopgain::spice::run $folder op.sp} output]} { fail $output }
         writefile [file join $folder op.out] $output
-        set map [portmap $netlist]
+        set map [portmap $netlist $body]
 
         set currents [dict create]
         foreach state {awake asleep} {
@@ -159,13 +152,17 @@ switch $bench {
         }
     }
     wake {
-        set control "op\nlet bench_final1 = i(vq1)\nlet bench_final2 = i(vq2)\nlet bench_final3 = i(vq3)\nlet bench_final4 = i(vq4)\n"
-        append control "print bench_final1 bench_final2 bench_final3 bench_final4\n"
+        file delete [file join $folder final.raw] [file join $folder wake.dat]
+        set control "set filetype=ascii\nop\nlet bench_final1 = i(vq1)\nlet bench_final2 = i(vq2)\nlet bench_final3 = i(vq3)\nlet bench_final4 = i(vq4)\n"
+        append control "write final.raw\n"
         append control "tran 0.1n 1010n 0 0.2n\nwrdata wake.dat i(vq1) i(vq2) i(vq3) i(vq4)\n"
         writefile [file join $folder wake.sp] [deck $control]
         if {[catch {::hoopgain::spice::run $folder wake.sp} output]} { fail $output }
         writefile [file join $folder wake.out] $output
-        if {[catch {::hoopgain::spice::figures $output {bench_final1 bench_final2 bench_final3 bench_final4}} finals]} { fail $finals }
+        if {[catch {::hoopgain::bias::rawpoint [file join $folder final.raw]} finals]} { fail $finals }
+        foreach n {1 2 3 4} {
+            if {![dict exists $finals bench_final$n]} { fail "final.raw holds no bench_final$n" }
+        }
 
         set times {}
         set columns {{} {} {} {}}

@@ -27,14 +27,18 @@ Q2, Q3 under Q4, the upper collectors at VDD), with the planned coupling and byp
 
 ## Design
 
-**Reference.** A delta-VBE core sets I0 = VT ln 8 / RP. QA is one npn13G2v and QB eight more in
+### Reference
+
+A delta-VBE core sets I0 = VT ln 8 / RP. QA is one npn13G2v and QB eight more in
 parallel, drawn as one row of eight around QA; RP is rppd. The pmosHV mirror MP1/MP2 closes the loop,
 whose gain is 1 / (1 + ln 8) = 0.32. The core current is proportional to absolute temperature, so the
 transconductance of the stage devices (gm = Ic / VT) follows only rppd's spread, not the temperature.
 npn13G2v is used in the core because QB's collector sits near 1.3 V, too close to the 1.4 V BVCEO of
 npn13G2.
 
-**Gain devices.** MP3 feeds four times I0 into the reference QR, an npn13G2l of one emitter with
+### Gain devices
+
+MP3 feeds four times I0 into the reference QR, an npn13G2l of one emitter with
 le 2.5 um, which is a quarter of Q1. The drop over RE in QR's emitter, 4 I0 RE = 4 ln 8 (RE / RP) VT, is
 itself proportional to VT, so Q1 runs at k = exp(4 ln 8 RE / RP) times QR's current density at every
 temperature. With RE / RP = 0.199 (766 ohm and 3.86 kohm), k = 5.2 and Ic1 = 4 k 4 I0 = 1.16 mA. The
@@ -49,17 +53,23 @@ base on VQ, 0.2 V below VB2, holds QR's collector-emitter voltage near 1.1 V, be
 Q1's 1.25 V. With its base on VB2 itself, QC's base-collector junction was forward biased by up to
 0.52 V (fast_hot). Q3 is planned equal to Q1 and shares the reference.
 
-**Hold network.** RB1A and CH1 (5 pF, one cmim of 57.7 um x 57.7 um) filter F before RB1B feeds
+### Hold network
+
+RB1A and CH1 (5 pF, one cmim of 57.7 um x 57.7 um) filter F before RB1B feeds
 Q1's base, so the noise of the reference and of RB1A is shorted at 24 GHz and only RB1B's 2 kohm is
 seen at the base. RB1A x CH1 = 10 ns is the wake time constant. The same network serves Q3. Each cmim
 is drawn as m units of w x l, so a hold capacitor above the kit's single-MIM limit (5,625 um2) is
 built from units.
 
-**Cascode bases.** A string from VDD through the switch MPS, RT, RQ, the diode QD and RM sets
+### Cascode bases
+
+A string from VDD through the switch MPS, RT, RQ, the diode QD and RM sets
 VB2 = V(M) + VBE + I RQ. QD is an npn13G2 like Q2 at a lower density, and the string puts Q2's emitter,
 and Q4's, at 1.25 V at tt, half the supply, so that neither device of a stack exceeds BVCEO.
 
-**Enable and start-up.** MPI and MNI invert EN into ENB. Asleep, MPG pulls the mirror gate PG to
+### Enable and start-up
+
+MPI and MNI invert EN into ENB. Asleep, MPG pulls the mirror gate PG to
 VDD, MPS opens the string, and nmosHV switches pull A, SU, NG, D1, F and VB2 to VSS; through the
 resistors this holds VB1, VB3, VB4 and every HBT base at VSS. At the edge MS1 injects current into A
 through MSS while SU is low. MS2 copies the core current into SU against the weak sink MS3, so SU
@@ -67,7 +77,9 @@ rises and MS1 lets go only once the mirror really conducts. A first start-up tha
 failed on the extracted netlist at tt, slow_hot and fast_hot: D1 charged through MP3 before the core
 had latched, the kick stopped, and the core stayed off while .op showed it running.
 
-**Stress rule.** Every gate that EN or ENB drives and every device on a node that can exceed
+### Stress rule
+
+Every gate that EN or ENB drives and every device on a node that can exceed
 1.32 V is sg13_hv. The two sg13_lv devices are the NMOS diode MN0 and the follower's sink MNS, whose
 terminals stay at or below V(F) in both states.
 
