@@ -39,14 +39,14 @@ build/netlists/%.spice: designs/probes/%.spice
 
 layouts: $(CELLS:%=build/gds/%.gds) $(PROBES:%=build/gds/%.gds)
 build/gds/%.gds: designs/lna24/layout/%.py
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
+	@rm -rf build/tmp/$* && mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 	@test -s $@
 build/gds/lna24_s1.gds: build/netlists/lna24_s1.spice
 build/gds/lna24_bias.gds: build/netlists/lna24_bias.spice
 build/gds/%.gds: designs/probes/%.py
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
+	@rm -rf build/tmp/$* && mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r $<
 	@test -s $@
 
 # own extraction: kit LVS devices, KPEX wiring C, RF wire R, spiral substrate C
@@ -71,12 +71,14 @@ crossings: build/gds/lna24_bias.gds build/netlists/lna24_bias.spice
 legal-spirals:
 	bash tools/spirals/legal_set.sh
 
-# step 1: the drawn HBT candidates, their sweep into doc/step1_devices.tsv, and the sweep's benchmark;
-# none of these is part of CI
+# step 1: the drawn HBT candidates that the grid reads, their sweep into doc/step1_devices.tsv, and the
+# sweep's benchmark, none of them part of CI. Under make -j N each tool runs N jobs (4 without -j), and
+# the sweep waits for the device set when both goals are given.
 devices: $(KPEX)
-	bash tools/devices/device_set.sh
-step1-table:
-	tclsh hoopgain/bin/hoopgain sweep designs/lna24/sweep/step1.grid -jobs 6 -out build/sweep -table build/sweep/table.tsv
+	bash tools/devices/device_set.sh -j $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),4) -g designs/lna24/sweep/step1.grid
+step1-table: | $(filter devices,$(MAKECMDGOALS))
+	tclsh hoopgain/bin/hoopgain sweep designs/lna24/sweep/step1.grid -jobs $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),4) \
+	  -out build/sweep -table build/sweep/table.tsv
 	cp build/sweep/table.tsv doc/step1_devices.tsv
 benchmark:
 	bash tools/sweep/benchmark.sh designs/lna24/sweep/step1.grid 4

@@ -165,6 +165,69 @@ entry reads 'open' and names the step that will.
      - medium
      - Time per bench measured on the extracted netlist; a budget line per transient.
      - open: step 4
+   * - R25
+     - Asleep, node X (Q2's emitter with CX, 2 pF) and node S (Q4's emitter with Cs, 5 pF) have no DC path
+       and sit at 0 V, so at the enable edge Q2 and Q4 charged them from VCE of 2.15 to 2.28 V at up to
+       0.23 mA and 1.13 mA, above the 1.4 V BVCEO minimum for 16 to 25 ns at every corner. When EN fell,
+       VB2 dropped within nanoseconds while Q1 and Q3 still conducted, and Q2 and Q4 carried their currents
+       at VCE up to 1.9 V.
+     - high
+     - lna24_bias precharges X and S through the new ports PX and PS with nmosHV followers whose gate is a
+       replica of their own operating point (target 1.15 to 1.19 V, under the stages' 1.21 to 1.28 V),
+       clamped to one VGS above VB2. At sleep entry VB2 is released through RDG with the string's foot
+       open, so Q1 and Q3 turn off first, and pMOS clamps in wells of their own discharge X and S with VB2,
+       which keeps every base-emitter junction under the 1.0 V BVEBO minimum. CX is a planned load of the
+       bias benches.
+     - signoff run: bias_soa_wake (least BVCEO - VCE wherever Ic exceeds 10 uA, asleep, through the wake
+       and 2 us past the falling edge) 0.065 to 0.126 V and bias_veb_margin 0.127 to 0.242 V at the five
+       corners on the extracted netlist; `make crossings`: 0.030 V and 0.120 V at the least
+       (doc/corner_crossings.md); tests/bias.test safety-*; tests/bias_bench.test wake-soa-second-method
+   * - R26
+     - QC's base-collector junction was forward biased by 0.325 V at fast_hot and 0.307 V at fast_cold at
+       the operating point, and by 0.68 to 0.88 V in the first 10 ns of every wake, because D1 sits only
+       one VGS above F.
+     - medium
+     - QC replaced by MC, an nmosHV cascode with its gate on VB2, which holds QR's collector near 1.1 V and
+       has no junction to forward bias.
+     - signoff run: bias_vbc_max -0.382 to -0.228 V at the five corners and -0.330 to -0.282 V over 10
+       mismatch samples (QR at every point); the wake bench prints 2.5 to 2.9 mV as the largest VBC during
+       the wake (doc/lna24_bias.md); tests/bias_bench.test op-vbc-second-method
+   * - R27
+     - The Rn column of doc/step1_devices.tsv was off from ngspice's sp-noise Rn at 290 K and an own
+       four-parameter fit by up to 11% on the four rows checked (npn13G2V Nx 2 le 3 um, bare, 1.6 mA: 33.9
+       against 30.3 ohm) and by up to 56% elsewhere (npn13G2L Nx 1 le 1 um, 2.26 mA: 64.0 against 99.6
+       ohm). Rn was fitted over the search's last grid (half-width 0.011) with Fmin and Yopt held at its best
+       point, where NF rises by about 4e-3, while the search's 1 F / 1e-18 H short steps NF by about 3e-4
+       between neighbouring impedances; the test compared with ngspice's Rn unreferred, within 15%.
+     - high
+     - Rn from its own .noise pass over 7 x 7 reflections of half-width 0.3 around the optimum, with a
+       source of an inductor against a capacitor neither below 50 ohm, by a weighted four-parameter
+       least-squares fit; a misfit above 2e-4 of F fails the point; ngspice's Rn referred to 290 K like
+       NFmin. NFmin, Gamma_opt and NF at le/2 unchanged.
+     - tests/sweep.test: nfmin-1 and rn-1 hold the fitted Rn within 2% of ngspice's sp Rn at 290 K (90.70
+       and 22.19 ohm on both sides), fit-1 to fit-10 (misfit just under and past 2e-4, the search's source
+       failing the fit, garbled samples); tests/step1_rows.test rows-1 to rows-3 hold Rn within 2%; the
+       table's run (doc/step1_devices.md): 558 of 560 points within 0.5% of ngspice
+   * - R28
+     - At the EN edge MP3 charged D1 before QR conducted, and QC carried 11 to 42 uA at VCE 1.40 to 1.82 V,
+       above BVCEO, for 5 to 9 ns (tt, slow_hot, fast_cold).
+     - high
+     - QC is gone (R26); MC, a 3.3 V MOS device, takes D1's excursion to the supply.
+     - bias_soa_wake covers every HBT of the cell and the four planned stage devices (R25)
+   * - R30
+     - The step-1 table could not be made again from source: `make devices` drew the 40 grid cells from its
+       own list, and the sweep failed 84 of 560 points with "extracted netlist missing" for the 12 le/2
+       devices. Parallel KLayout runs shared one temporary folder, where the kit's PCell library writes
+       and deletes its preprocessed modules by fixed name, so draws failed at random ("the SG13_dev library
+       has no npn13G2V PCell").
+     - medium
+     - The device set takes its cells from the grid (`hoopgain sweep-cells`, the sweep's own le/2 rule)
+       and fails unless every cell is extracted; `make -j N devices step1-table` gives both tools N jobs
+       and runs the sweep after the cells; every KLayout run gets its own TMPDIR in its run folder (device
+       set, legal spiral set, layout rules, the extractor's LVS and KPEX, the tests that draw); no retry.
+     - `make -j 5 devices step1-table` on a fresh copy with an empty HOME: 52 cells pass DRC, LVS and
+       extraction, 560 points and 0 failed in 6 min 3 s, the table equal to the earlier one in every
+       column but rn_ohm; tests/sweep.test cells-1 to cells-4; tests/step1_rows.test table-4 to table-8
 
 Cases from the second review of the plan
 ----------------------------------------

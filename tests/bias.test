@@ -154,16 +154,89 @@ test margin-unknown {an unknown variant fails} -body {
     margin {c 1 e 0} {{Q9 npn13G2x {c b e s}}}
 } -returnCodes error -match glob -result {no BVCEO*}
 
+# VBC: the first pair of nodes is Q1's, the second Q2's
+proc worstvbc {voltages devices} {
+    set result [vbc $voltages $devices]
+    list [dict get $result name] [format %.3f [dict get $result value]]
+}
+test vbc-first {largest VBC in the first (0.11 V)} -body {
+    worstvbc {c1 0.69 b1 0.8 c2 2.0 b2 1.0} $pair
+} -result {Q1 0.110}
+test vbc-second {largest VBC in the second (0.09 V)} -body {
+    worstvbc {c1 1.0 b1 0.8 c2 1.91 b2 2.0} $pair
+} -result {Q2 0.090}
+test vbc-order {the same worst with the devices in the other order} -body {
+    worstvbc {c1 1.0 b1 0.8 c2 1.91 b2 2.0} [lreverse $pair]
+} -result {Q2 0.090}
+test vbc-missing {a missing node voltage fails} -body { vbc {c1 1.0} $pair } -returnCodes error -match glob -result {no voltage*}
+test vbc-none {no device fails} -body { vbc {} {} } -returnCodes error -match glob -result {no HBT*}
+
+# safe area over a transient: three points, the limit of 10 uA on Ic
+set ::times {0 1e-9 2e-9}
+proc trace {name model vce ic veb} { list $name $model $vce $ic $veb }
+test safety-soa-past {10.1 uA at VCE 1.401 V counts: margin -0.001 V} -body {
+    dict get [safety $::times [list [trace Q1 npn13G2 {1.401 1.401 1.0} {0 10.1e-6 1e-3} {0 0 0}]]] soa margin
+} -match near -result -0.001
+test safety-soa-under {9.9 uA at VCE 2.0 V does not count} -body {
+    dict get [safety $::times [list [trace Q1 npn13G2 {2.0 2.0 1.0} {0 9.9e-6 1e-3} {0 0 0}]]] soa margin
+} -match near -result 0.4
+test safety-soa-first {the least margin in the first device} -body {
+    set result [safety $::times [list [trace Q1 npn13G2 {1.5 1.0 1.0} {1e-3 1e-3 1e-3} {0 0 0}] \
+        [trace Q2 npn13G2v {2.0 1.0 1.0} {1e-3 1e-3 1e-3} {0 0 0}]]]
+    list [dict get $result soa name] [format %.3f [dict get $result soa margin]] [dict get $result soa t]
+} -result {Q1 -0.100 0}
+test safety-soa-second {the least margin in the second device, other order} -body {
+    set result [safety $::times [list [trace Q1 npn13G2 {1.2 1.0 1.0} {1e-3 1e-3 1e-3} {0 0 0}] \
+        [trace Q2 npn13G2v {1.0 2.3 1.0} {1e-3 1e-3 1e-3} {0 0 0}]]]
+    list [dict get $result soa name] [format %.3f [dict get $result soa margin]] [dict get $result soa t]
+} -result {Q2 -0.100 1e-9}
+test safety-veb-past {VEB of 1.001 V reverse at no current: margin -0.001 V} -body {
+    dict get [safety $::times [list [trace Q1 npn13G2 {1.0 1.0 1.0} {1e-3 0 0} {0 1.001 0.2}]]] veb margin
+} -match near -result -0.001
+test safety-veb-order {the least BVEBO margin over two devices in both orders} -body {
+    set one [trace Q1 npn13G2 {1.0 1.0 1.0} {1e-3 1e-3 1e-3} {0.5 0.7 0}]
+    set two [trace Q2 npn13G2l {1.0 1.0 1.0} {1e-3 1e-3 1e-3} {0 0.2 0.9}]
+    list [dict get [safety $::times [list $one $two]] veb name] [dict get [safety $::times [list $two $one]] veb name]
+} -result {Q2 Q2}
+# VBC = -(VCE + VEB): 0.6 V where VCE is 0.3 V and VEB -0.9 V
+test safety-vbc {the largest base-collector voltage over time} -body {
+    set result [safety $::times [list [trace Q1 npn13G2 {1.0 0.3 1.0} {1e-3 1e-3 1e-3} {-0.8 -0.9 -0.8}] \
+        [trace Q2 npn13G2 {1.0 1.0 1.0} {1e-3 1e-3 1e-3} {-0.8 -0.8 -0.8}]]]
+    list [dict get $result vbc name] [format %.3f [dict get $result vbc value]] [dict get $result vbc t]
+} -result {Q1 0.600 1e-9}
+test safety-nothing-woke {no device above 10 uA fails} -body {
+    safety $::times [list [trace Q1 npn13G2 {1.0 1.0 1.0} {1e-6 1e-6 1e-6} {0 0 0}]]
+} -returnCodes error -match glob -result {*nothing woke*}
+test safety-short {a trace shorter than the time points fails} -body {
+    safety $::times [list [trace Q1 npn13G2 {1.0 1.0} {1e-3 1e-3 1e-3} {0 0 0}]]
+} -returnCodes error -match glob -result {*2 values of VCE*}
+test safety-nan {a nan current fails} -body {
+    safety $::times [list [trace Q1 npn13G2 {1.0 1.0 1.0} {1e-3 nan 1e-3} {0 0 0}]]
+} -returnCodes error -match glob -result {*not a number*}
+test safety-garbled {a garbled voltage fails} -body {
+    safety $::times [list [trace Q1 npn13G2 {1.0 1.0V 1.0} {1e-3 1e-3 1e-3} {0 0 0}]]
+} -returnCodes error -match glob -result {*not a number*}
+test safety-unknown {an unknown variant fails} -body {
+    safety $::times [list [trace Q9 npn13G2x {1.0 1.0 1.0} {1e-3 1e-3 1e-3} {0 0 0}]]
+} -returnCodes error -match glob -result {no breakdown voltage*}
+
 # operating points from ASCII rawfiles
 set raw [file join $::root tests cases bias_op_point.txt]
 proc rawcopy {name edit} {
     set f [open $::raw]; set text [read $f]; close $f
     return [makeFile [apply [list {text} $edit] $text] $name]
 }
-test raw-read {names without v() and i(), lower case} -body {
+test raw-read {node names without v(), currents with i(), lower case} -body {
     set point [rawpoint $raw]
-    list [dict keys $point] [dict get $point bench_idd]
-} -result {{vdd bench_idd xdut.f xdut.ng} 2.466820e-03}
+    list [dict keys $point] [dict get $point i(bench_idd)]
+} -result {{vdd i(bench_idd) xdut.f xdut.ng} 2.466820e-03}
+test raw-source-node {a source and a node of one name stay apart} -body {
+    set point [rawpoint [rawcopy source.raw { string map {i(bench_idd) i(VDD)} $text }]]
+    list [dict get $point vdd] [dict get $point i(vdd)]
+} -result {2.500000e+00 2.466820e-03}
+test raw-twice {a name written twice fails} -body {
+    rawpoint [rawcopy twice.raw { string map {v(xdut.ng) v(xdut.f)} $text }]
+} -returnCodes error -match glob -result {*appears twice*}
 test raw-missing {a missing rawfile fails} -body { rawpoint /nonexistent.raw } -returnCodes error -match glob -result {rawfile missing*}
 test raw-short {a value missing fails} -body {
     rawpoint [rawcopy short.raw { regsub {\n\t3\.940017e-01} $text {} }]

@@ -69,6 +69,17 @@ test op-ptat-hand {V(B) within 5% of VT ln 8 at 27 C} -body {
     expr {abs([dict get $point xdut.b] / $hand - 1) < 0.05}
 } -result 1
 
+# second method: VBC of QR, the QB row and the four loads from the awake rawfile; the diodes QA and QD
+# are left out
+test op-vbc-second-method {vbc_max_v equals the largest VBC of QR, QB and the four loads} -body {
+    set point [::hoopgain::bias::rawpoint [file join $::work op op_awake.raw]]
+    set v [dict create 0 0.0]
+    dict for {name value} $point { dict set v $name $value }
+    set second [expr {max([dict get $v xdut.br] - [dict get $v xdut.er], [dict get $v xdut.a] - [dict get $v xdut.pg], [dict get $v vb1] - [dict get $v x], \
+        [dict get $v vb2] - [dict get $v c2], [dict get $v vb3] - [dict get $v s], [dict get $v vb4] - [dict get $v c4])}]
+    expr {abs([figure $::op vbc_max_v] - $second) < 1e-6}
+} -result 1
+
 test op-asleep {asleep, the supply current is under 1 uA and positive} -body {
     set i [figure $::op isleep_ua]
     expr {$i > 0 && $i < 1}
@@ -83,6 +94,36 @@ test wake-within {t_wake_ns lies between 7 and 25 hold time constants of 10 ns} 
     expr {$t > 70 && $t < 250}
 } -result 1
 
+# second method: ngspice's own vector arithmetic on a fresh run marks the points where Q2 or Q4 carries
+# more than 10 uA and takes the least 1.4 V - VCE there; at tt the bench names one of them as the worst
+test wake-soa-second-method {soa_margin_v equals the least BVCEO margin of Q2 and Q4 from ngspice's meas} -body {
+    set folder [file join $::work wake_second]
+    ::hoopgain::spice::runfolder $folder
+    set deck "* second reading of the safe area\n.include [file join $::work wake corner.inc]\n.include $::netlist\n"
+    append deck ".include [file join $::root designs lna24 benches bias_loads.sp]\n.control\n"
+    append deck "save all @q.xq2.qnpn13g2\[ic\] @q.xq4.qnpn13g2\[ic\]\ntran 0.1n 3010n 0 0.2n\n"
+    foreach n {2 4} node {x s} {
+        append deck "let on$n = @q.xq$n.qnpn13g2\[ic\] gt 10u\n"
+        append deck "let margin$n = on$n * (1.4 - (v(vdd) - v($node))) + (1 - on$n) * 9\n"
+        append deck "meas tran least$n min margin$n\n"
+    }
+    append deck ".endc\n.end\n"
+    set f [open [file join $folder second.sp] w]; puts $f $deck; close $f
+    set out [::hoopgain::spice::run $folder second.sp]
+    foreach n {2 4} {
+        if {![regexp -line "^least$n\\s+=\\s+(\\S+)" $out -> least$n]} { error "no least$n in:\n$out" }
+    }
+    set second [expr {min($least2, $least4)}]
+    set reading [figure $::wake soa_margin_v]
+    if {abs($reading - $second) > 1e-3} { return "bench $reading V, second method $second V" }
+    return ok
+} -result ok
+
+test wake-safe-printed {the wake bench prints both safe-area margins and the devices that set them} -body {
+    list [string is double -strict [figure $::wake soa_margin_v]] [string is double -strict [figure $::wake veb_margin_v]] \
+        [regexp {least BVCEO margin: \S+ at} $::wake] [regexp {least BVEBO margin: \S+ at} $::wake]
+} -result {1 1 1 1}
+
 # tenfold hold capacitor: tau 100 ns, so Q1 needs over 300 ns; the bench prints it and exits 0
 test wake-hold-x10 {Q1's hold capacitor ten times larger reads over 200 ns and exits 0} -body {
     set path [variant hold_x10 {^(XCH1 H1 VSS cap_cmim .*) m=1$} {\1 m=10}]
@@ -90,12 +131,14 @@ test wake-hold-x10 {Q1's hold capacitor ten times larger reads over 200 ns and e
     list $rc [expr {[figure $out t_wake_ns] > 200}]
 } -result {0 1}
 
-# a reference that never starts: the bench fails instead of reading a flat envelope as awake
-test wake-reference-off {the mirror held off fails the wake bench} -body {
+# a reference that never starts is never read as awake: the bench fails, or, where the stage currents
+# still creep toward their sub-nanoampere steady state at the falling edge (the precharge followers leave
+# nodes X and S charged), it reads the whole awake run as a lower bound
+test wake-reference-off {the mirror held off fails the wake bench or reads the run length} -body {
     set path [variant reference_off {^XMP3 D1 PG } {XMP3 D1 VDD }]
     lassign [runbench wake $path wake_off] rc out
-    list $rc [string match *Q1:* $out]
-} -result {1 1}
+    expr {$rc == 1 ? [string match *Q1:* $out] : [figure $out t_wake_ns] >= 1000}
+} -result 1
 
 test op-missing-netlist {a missing netlist fails the op bench} -body {
     lindex [runbench op /nonexistent/lna24_bias.spice missing] 0

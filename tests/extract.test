@@ -96,7 +96,9 @@ test extract-inductor2 {a one-turn inductor2, which the kit's deck names 'induct
     set cell inductor2_w4_s2p1_d60_n1
     file mkdir [file join $::runs drawn]
     set gds [file join $::runs drawn $cell.gds]
-    exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] klayout -zz -rd cell=$cell \
+    set scratch [file join $::runs drawn tmp_$cell]
+    file mkdir $scratch
+    exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] TMPDIR=$scratch klayout -zz -rd cell=$cell \
         -rd kind=inductor2 -rd w=4 -rd s=2.1 -rd d=60 -rd nr_r=1 -rd out=$gds -r [file join $::root tools spirals draw_spiral.py] 2>@1
     set cards [read_netlist [extract_into $cell -gds $gds -schematic [file join $::runs drawn $cell.spice]]]
     list [dict get $cards XT1] [llength [lsearch -all [dict keys $cards] CS*]]

@@ -10,7 +10,9 @@ proc draw {name edit} {
     set f [open $netlist w]; puts -nonewline $f [apply [list {text} $edit] $text]; close $f
     set gds [file join $::runs $name.gds]
     file delete $gds
-    set rc [catch {exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] klayout -zz \
+    set scratch [file join $::runs tmp_$name]
+    file mkdir $scratch
+    set rc [catch {exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] TMPDIR=$scratch klayout -zz \
         -rd netlist=$netlist -rd out=$gds -r [file join $::root designs lna24 layout lna24_s1.py]} message]
     list $rc [file exists $gds] $message
 }
@@ -42,7 +44,9 @@ test sizes-3 {Q1 and Q2 with different Nx fail the layout} -body {
     list $rc $exists $message
 } -result {1 0 {lna24_s1: Q1 and Q2 share one drawn device, so they need the same Nx}}
 test sizes-4 {a missing netlist fails the layout} -body {
-    set rc [catch {exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] klayout -zz \
+    set scratch [file join $::runs tmp_none]
+    file mkdir $scratch
+    set rc [catch {exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] TMPDIR=$scratch klayout -zz \
         -rd netlist=[file join $::runs none.spice] -rd out=[file join $::runs none.gds] \
         -r [file join $::root designs lna24 layout lna24_s1.py]} message]
     list $rc [string match {schematic netlist missing*} $message]

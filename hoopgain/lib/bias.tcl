@@ -3,7 +3,9 @@ package require hoopgain::spice
 namespace eval ::hoopgain::bias {
     # BVCEO minimum of each variant in the kit's process specification, volts
     variable bvceo {npn13g2 1.4 npn13g2l 1.4 npn13g2v 2.2}
-    namespace export band share wake devices stress margin header rawpoint
+    # BVEBO minimum, the same for the three variants
+    variable bvebo {npn13g2 1.0 npn13g2l 1.0 npn13g2v 1.0}
+    namespace export band share wake devices stress margin vbc safety header rawpoint
 }
 
 proc ::hoopgain::bias::Fail {message} {
@@ -190,6 +192,67 @@ proc ::hoopgain::bias::margin {voltages devices} {
     return $least
 }
 
+# vbc VOLTAGES DEVICES: the largest base-collector voltage over HBT DEVICES (nodes c b e ...), as a
+# dict of value and name
+proc ::hoopgain::bias::vbc {voltages devices} {
+    if {![llength $devices]} { Fail "no HBT to judge" }
+    set worst {}
+    foreach device $devices {
+        lassign $device name model nodes
+        lassign $nodes c b
+        foreach node [list $c $b] {
+            if {![dict exists $voltages $node]} { Fail "no voltage for node $node of $name" }
+        }
+        set value [expr {[dict get $voltages $b] - [dict get $voltages $c]}]
+        if {$worst eq {} || $value > [dict get $worst value]} { set worst [dict create value $value name $name] }
+    }
+    return $worst
+}
+
+# safety TIMES TRACES ?LIMIT?: the safe-area margins of HBTs over a transient. TRACES holds one
+# {name model vce ic veb} a device, each a list over TIMES. Returns a dict of two dicts:
+# soa, the least BVCEO - VCE where that device's Ic exceeds LIMIT (margin, name, t, ic, vce),
+# veb, the least BVEBO - VEB at any time (margin, name, t, veb), and vbc, the largest base-collector
+# voltage at any time (value, name, t).
+proc ::hoopgain::bias::safety {times traces {limit 10e-6}} {
+    variable bvceo
+    variable bvebo
+    Number $limit "the current limit"
+    set n [llength $times]
+    if {$n < 2} { Fail "only $n time points" }
+    foreach t $times { Number $t "a time point" }
+    if {![llength $traces]} { Fail "no HBT to judge" }
+    set soa [dict create margin Inf name {} t {} ic {} vce {}]
+    set veb [dict create margin Inf name {} t {} veb {}]
+    set vbc [dict create value -Inf name {} t {}]
+    foreach trace $traces {
+        lassign $trace name model vces ics vebs
+        set variant [string tolower $model]
+        if {![dict exists $bvceo $variant]} { Fail "no breakdown voltage known for $model ($name)" }
+        foreach series [list $vces $ics $vebs] what {VCE Ic VEB} {
+            if {[llength $series] != $n} { Fail "$name: [llength $series] values of $what for $n time points" }
+        }
+        set ceo [dict get $bvceo $variant]
+        set ebo [dict get $bvebo $variant]
+        foreach t $times vce $vces ic $ics reverse $vebs {
+            Number $vce "VCE of $name"
+            Number $ic "Ic of $name"
+            Number $reverse "VEB of $name"
+            if {$ic > $limit && $ceo - $vce < [dict get $soa margin]} {
+                set soa [dict create margin [expr {$ceo - $vce}] name $name t $t ic $ic vce $vce]
+            }
+            if {$ebo - $reverse < [dict get $veb margin]} {
+                set veb [dict create margin [expr {$ebo - $reverse}] name $name t $t veb $reverse]
+            }
+            if {-$reverse - $vce > [dict get $vbc value]} {
+                set vbc [dict create value [expr {-$reverse - $vce}] name $name t $t]
+            }
+        }
+    }
+    if {[dict get $soa name] eq {}} { Fail "no HBT carried more than [expr {$limit * 1e6}] uA: nothing woke" }
+    return [dict create soa $soa veb $veb vbc $vbc]
+}
+
 # header CORNER: .lib lines, temperature and supply of a corner of the specification or of a
 # crossing of transistors against passives, for runs outside signoff
 proc ::hoopgain::bias::header {corner} {
@@ -211,7 +274,7 @@ proc ::hoopgain::bias::header {corner} {
         ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" ".temp $temp" ".param vdd = 2.5"] \n]
 }
 # rawpoint PATH: name -> value of the one point of an ASCII rawfile (ngspice `write` after op),
-# with v(...) and i(...) taken off the names
+# with v(...) taken off node names; a current keeps its i(...), since a source and a node may share a name
 proc ::hoopgain::bias::rawpoint {path} {
     if {![file readable $path]} { Fail "rawfile missing: $path" }
     set f [open $path]
@@ -232,8 +295,10 @@ proc ::hoopgain::bias::rawpoint {path} {
                 if {[string match Values:* $line]} { set section values; continue }
                 if {![regexp {^\s*(\d+)\s+(\S+)\s+\S+} $line -> index name]} { Fail "$path: unparsed variable line: $line" }
                 if {$index != [llength $names]} { Fail "$path: variable $index out of order" }
-                regexp {^[vi]\((.*)\)$} $name -> name
-                lappend names [string tolower $name]
+                regexp {^v\((.*)\)$} $name -> name
+                set name [string tolower $name]
+                if {$name in $names} { Fail "$path: variable $name appears twice" }
+                lappend names $name
             }
             values {
                 if {[string trim $line] eq {}} continue

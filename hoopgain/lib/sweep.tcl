@@ -123,20 +123,32 @@ echo "sopt_im = $&sopt_im"
     return $deck
 }
 
-# .noise at the frequency for each source impedance; prints "point I NF" lines
-proc ::hoopgain::sweep::noise_deck {point grid extracted vbe impedances} {
+# .noise at the frequency for each source impedance; prints "point I NF" lines. In the short form a
+# 1 F capacitor or a 1e-18 H inductor stands for a short, which leaves the ac matrix so badly
+# conditioned that NF steps by about 3e-4 between neighbouring impedances. The noise fit therefore
+# uses the balanced form, with neither element below 50 ohm of reactance; the search and the le/2
+# pass keep the short form so that NFmin, Gamma_opt and NF at le/2 stay those of doc/step1_devices.tsv.
+proc ::hoopgain::sweep::noise_deck {point grid extracted vbe impedances {form short}} {
+    if {$form ni {short balanced}} { error "noise deck: unknown source form $form" }
     set f0 [dict get $grid frequency]
     set omega [expr {2 * acos(-1) * $f0}]
+    set offset 50.0
     set rs {}; set ls {}; set cs {}
     foreach z $impedances {
         lassign $z r x
         lappend rs $r
-        if {$x >= 0} {
+        if {$form eq "short" && $x >= 0} {
             lappend ls [expr {max($x / $omega, 1e-18)}]
             lappend cs 1.0
-        } else {
+        } elseif {$form eq "short"} {
             lappend ls 1e-18
             lappend cs [expr {-1.0 / ($omega * $x)}]
+        } elseif {$x >= 0} {
+            lappend ls [expr {($x + $offset) / $omega}]
+            lappend cs [expr {1.0 / ($omega * $offset)}]
+        } else {
+            lappend ls [expr {$offset / $omega}]
+            lappend cs [expr {1.0 / ($omega * ($offset - $x))}]
         }
     }
     append deck [header "noise of [point_id $point] over source impedances" $grid]
@@ -174,12 +186,12 @@ proc ::hoopgain::sweep::write {path text} {
 }
 
 # NF (as a factor) for each impedance, by one ngspice run
-proc ::hoopgain::sweep::noise_pass {folder name point grid extracted vbe impedances} {
+proc ::hoopgain::sweep::noise_pass {folder name point grid extracted vbe impedances {form short}} {
     if {[llength $impedances] == 1} {
         # ngspice will not index a vector of one element
-        return [lrange [noise_pass $folder $name $point $grid $extracted $vbe [lrepeat 2 [lindex $impedances 0]]] 0 0]
+        return [lrange [noise_pass $folder $name $point $grid $extracted $vbe [lrepeat 2 [lindex $impedances 0]] $form] 0 0]
     }
-    write [file join $folder $name.sp] [noise_deck $point $grid $extracted $vbe $impedances]
+    write [file join $folder $name.sp] [noise_deck $point $grid $extracted $vbe $impedances $form]
     return [noise_values [::hoopgain::spice::run $folder $name.sp] [llength $impedances] $name]
 }
 
@@ -216,13 +228,13 @@ proc ::hoopgain::sweep::gamma_grid {centre half n} {
     return $grid
 }
 
-# least NF over a source-impedance grid, refined around the best point; returns
-# a dict of nfmin (factor), gamma_opt, rn (fitted from the last pass) and the number of runs
+# least NF over a source-impedance grid, refined around the best point; returns a dict of nfmin
+# (factor), gamma_opt and zopt at the best point, and rn with the rest of a noise fit over a
+# 7 x 7 grid of half-width 0.3 around that point
 proc ::hoopgain::sweep::nf_search {folder point grid extracted vbe} {
     set centre {0.0 0.0}
     set half 0.9
     set best {}
-    set last {}
     set passes [dict get $grid nf_passes]
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set gammas [gamma_grid $centre $half 7]
@@ -231,23 +243,104 @@ proc ::hoopgain::sweep::nf_search {folder point grid extracted vbe} {
         foreach g $gammas z $impedances v $values {
             if {$best eq {} || $v < [lindex $best 0]} { set best [list $v $g $z] }
         }
-        set last [list $gammas $impedances $values]
         set centre [lindex $best 1]
         set half [expr {$half / 3.0}]
     }
     lassign $best fmin gopt zopt
-    set yopt [::hoopgain::twoport::gamma2y $gopt]
-    set num 0.0; set den 0.0
-    foreach g [lindex $last 0] v [lindex $last 2] {
-        set y [::hoopgain::twoport::gamma2y $g]
-        set gs [lindex $y 0]
-        set d2 [expr {([lindex $y 0] - [lindex $yopt 0])**2 + ([lindex $y 1] - [lindex $yopt 1])**2}]
-        set x [expr {$d2 / $gs}]
-        set num [expr {$num + ($v - $fmin) * $x}]
-        set den [expr {$den + $x * $x}]
+
+    # noise fit
+    set gammas [gamma_grid $gopt 0.3 7]
+    set impedances [lmap g $gammas { ::hoopgain::twoport::gamma2z $g 50.0 }]
+    set values [noise_pass $folder noisefit $point $grid $extracted $vbe $impedances balanced]
+    set fit [noise_fit [lmap g $gammas v $values { list $g $v }]]
+    return [dict create nfmin $fmin gamma_opt $gopt zopt $zopt rn [dict get $fit rn] fit $fit]
+}
+
+# the four noise parameters by weighted least squares over {gamma F} samples (F a factor), from
+# F gs = rn |ys|^2 + (fmin - 2 rn go) gs - 2 rn bo bs + rn |yo|^2 in admittances normalised to z0;
+# returns fmin, gamma_opt, rn (ohm) and the largest misfit as a fraction of F
+proc ::hoopgain::sweep::noise_fit {samples {z0 50.0} {limit 2e-4}} {
+    if {[llength $samples] < 8} { error "noise fit: [llength $samples] samples, at least 8 needed" }
+    set rows {}
+    foreach sample $samples {
+        if {[llength $sample] != 2 || [llength [lindex $sample 0]] != 2} { error "noise fit: unread sample \"$sample\"" }
+        lassign $sample gamma f
+        lassign $gamma gr gi
+        foreach number [list $gr $gi $f] {
+            if {![string is double -strict $number] || $number != $number} { error "noise fit: unread sample \"$sample\"" }
+        }
+        if {$f < 1.0} { error "noise fit: F below 1 in \"$sample\"" }
+        if {hypot($gr, $gi) >= 1.0} { error "noise fit: |gamma| of 1 or more in \"$sample\"" }
+        set d [expr {(1.0 + $gr) ** 2 + $gi ** 2}]
+        set gs [expr {(1.0 - $gr * $gr - $gi * $gi) / $d}]
+        set bs [expr {-2.0 * $gi / $d}]
+        lappend rows [list [list [expr {($gs * $gs + $bs * $bs) / $gs}] 1.0 [expr {$bs / $gs}] [expr {1.0 / $gs}]] $f]
     }
-    set rn [expr {$den > 0 ? $num / $den : 0.0}]
-    return [dict create nfmin $fmin gamma_opt $gopt zopt $zopt rn $rn]
+
+    # normal equations, each row weighted by 1/F
+    set a [lrepeat 4 [lrepeat 4 0.0]]
+    set b [lrepeat 4 0.0]
+    foreach row $rows {
+        lassign $row x f
+        set weight [expr {1.0 / ($f * $f)}]
+        for {set i 0} {$i < 4} {incr i} {
+            lset b $i [expr {[lindex $b $i] + $weight * [lindex $x $i] * $f}]
+            for {set j 0} {$j < 4} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] + $weight * [lindex $x $i] * [lindex $x $j]}]
+            }
+        }
+    }
+    set parameters [Solve $a $b]
+    lassign $parameters rn c1 c2 c3
+    if {$rn <= 0} { error "noise fit: Rn of [format %.4g [expr {$rn * $z0}]] ohm" }
+    set bo [expr {-$c2 / (2.0 * $rn)}]
+    set go2 [expr {$c3 / $rn - $bo * $bo}]
+    if {$go2 <= 0} { error "noise fit: no positive optimum conductance" }
+    set go [expr {sqrt($go2)}]
+    set fmin [expr {$c1 + 2.0 * $rn * $go}]
+
+    # misfit
+    set worst 0.0
+    foreach row $rows {
+        lassign $row x f
+        set model 0.0
+        foreach term $x parameter $parameters { set model [expr {$model + $term * $parameter}] }
+        set worst [expr {max($worst, abs($model - $f) / $f)}]
+    }
+    if {$worst > $limit} { error "noise fit: misfit of [format %.3g $worst] of F, above $limit" }
+    set gamma [::hoopgain::twoport::y2gamma [list [expr {$go / $z0}] [expr {$bo / $z0}]] $z0]
+    return [dict create fmin $fmin gamma_opt $gamma rn [expr {$rn * $z0}] misfit $worst]
+}
+
+# Gaussian elimination with partial pivoting on a small dense system
+proc ::hoopgain::sweep::Solve {a b} {
+    set n [llength $b]
+    set scale [tcl::mathfunc::max {*}[lmap value [concat {*}$a] { expr {abs($value)} }]]
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $a $i $k]) > abs([lindex $a $pivot $k])} { set pivot $i }
+        }
+        if {abs([lindex $a $pivot $k]) <= 1e-12 * $scale} { error "noise fit: the samples do not fix the four parameters" }
+        if {$pivot != $k} {
+            set row [lindex $a $k]; lset a $k [lindex $a $pivot]; lset a $pivot $row
+            set value [lindex $b $k]; lset b $k [lindex $b $pivot]; lset b $pivot $value
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {[lindex $a $i $k] / [lindex $a $k $k]}]
+            for {set j $k} {$j < $n} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] - $factor * [lindex $a $k $j]}]
+            }
+            lset b $i [expr {[lindex $b $i] - $factor * [lindex $b $k]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $b $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set sum [expr {$sum - [lindex $a $i $j] * [lindex $x $j]}] }
+        lset x $i [expr {$sum / [lindex $a $i $i]}]
+    }
+    return $x
 }
 
 # one grid point: bias, two-port figures over the band, NFmin by the source-impedance search
@@ -282,28 +375,51 @@ proc ::hoopgain::sweep::run_point {point grid folder extracted} {
     set noise [nf_search $folder $point $grid $extracted [dict get $bias vbe]]
     set temperature [expr {[dict get $grid temperature] + 273.15}]
     set half {}
-    if {[dict get $point variant] ne "npn13G2" && [dict get $point le] >= [dict get $grid le_half_from]} {
-        set half [list nf_le_half_db [half_nf $point $grid $folder [dict get $noise zopt]]]
+    set halved [halved $point $grid]
+    if {$halved ne {}} {
+        set half [list nf_le_half_db [half_nf $halved $grid $folder [dict get $noise zopt]]]
     }
+    # ngspice gives its sp noise parameters at the deck temperature, Rn in ohm
     set fmin_sp [expr {10 ** ([dict get $bias nfmin_sp_db] / 10.0)}]
     set fmin_sp290 [expr {1 + ($fmin_sp - 1) * $temperature / 290.0}]
+    set rn_sp290 [expr {[dict get $bias rn_sp] * $temperature / 290.0}]
     return [dict create {*}$point id [point_id $point] vbe [dict get $bias vbe] ic $ic \
         gain_kind $gain_kind gain_db [expr {10 * log10($gain)}] \
         k_f0 [::hoopgain::twoport::rollett $at_f0] mu_f0 [::hoopgain::twoport::mu $at_f0] \
         k_min [::hoopgain::twoport::least $ks] mu_min [::hoopgain::twoport::least $mus] \
         ft [::hoopgain::twoport::ft $ft_at [lindex [::hoopgain::twoport::s2h $at_ft] 1]] \
         nfmin_db [expr {10 * log10([dict get $noise nfmin])}] gamma_opt [dict get $noise gamma_opt] \
-        zopt [dict get $noise zopt] rn [dict get $noise rn] \
+        zopt [dict get $noise zopt] rn [dict get $noise rn] fit [dict get $noise fit] \
         nfmin_sp_db [expr {10 * log10($fmin_sp290)}] \
-        sopt_sp [list [dict get $bias sopt_re] [dict get $bias sopt_im]] rn_sp [dict get $bias rn_sp] {*}$half]
+        sopt_sp [list [dict get $bias sopt_re] [dict get $bias sopt_im]] rn_sp $rn_sp290 {*}$half]
 }
 
-# NF of the same device with half the emitter length at half the current (one mirror reference
-# unchanged), from the source impedance that is optimum for the full device
-proc ::hoopgain::sweep::half_nf {point grid folder zopt} {
+# the same device with half the emitter length at half the current (one mirror reference unchanged),
+# for npn13G2L and npn13G2V from le_half_from up; empty where the grid wants none
+proc ::hoopgain::sweep::halved {point grid} {
+    if {[dict get $point variant] eq "npn13G2" || [dict get $point le] < [dict get $grid le_half_from]} { return {} }
     set le [expr {[dict get $point le] / 2.0}]
-    set halved [dict merge $point [dict create le $le ic_ma [expr {[dict get $point ic_ma] / 2.0}] \
-        cell [cell_name [dict get $point variant] [dict get $point nx] $le]]]
+    dict merge $point [dict create le $le ic_ma [expr {[dict get $point ic_ma] / 2.0}] \
+        cell [cell_name [dict get $point variant] [dict get $point nx] $le]]
+}
+
+# every drawn cell that the wrapped points and their halved devices read, once each, as {variant nx le cell}
+proc ::hoopgain::sweep::cells {grid} {
+    set cells [dict create]
+    foreach point [points $grid] {
+        if {[dict get $point wrap] ne "wrapped"} continue
+        foreach device [list $point [halved $point $grid]] {
+            if {$device eq {}} continue
+            dict with device {
+                dict set cells $cell [list $variant $nx [format %g $le] $cell]
+            }
+        }
+    }
+    return [dict values $cells]
+}
+
+# NF of the halved device from the source impedance that is optimum for the full device
+proc ::hoopgain::sweep::half_nf {halved grid folder zopt} {
     set extracted [extracted_path $grid $halved]
     set sub [file join $folder le_half]
     ::hoopgain::spice::runfolder $sub
@@ -315,6 +431,14 @@ proc ::hoopgain::sweep::half_nf {point grid folder zopt} {
     }
     set value [noise_pass $sub noise $halved $grid $extracted [dict get $bias vbe] [list $zopt]]
     return [expr {10 * log10([lindex $value 0])}]
+}
+
+# the ngspice release, for the table's header
+proc ::hoopgain::sweep::simulator {} {
+    if {[catch {exec ngspice -v 2>@1} text] || ![regexp {ngspice-\S+} $text release]} {
+        error "ngspice -v names no release: [string range $text 0 200]"
+    }
+    return $release
 }
 
 proc ::hoopgain::sweep::extracted_path {grid point} {
@@ -466,12 +590,29 @@ proc ::hoopgain::sweep::read_table {path} {
     return $rows
 }
 
+# a table made from the whole grid: one row a point in the grid's order, none of them failed
+proc ::hoopgain::sweep::check_table {rows grid} {
+    set points [points $grid]
+    if {[llength $rows] != [llength $points]} { error "table has [llength $rows] rows for [llength $points] points" }
+    foreach row $rows point $points {
+        foreach key {variant nx le ic_ma wrap} {
+            set value [dict get $row $key]
+            set expected [dict get $point $key]
+            if {[string is double -strict $expected] ? ![string is double -strict $value] || $value != $expected : $value ne $expected} {
+                error "table row [dict values $row] is not point [point_id $point]"
+            }
+        }
+        if {[string match error* [dict get $row valid]]} { error "table row of [point_id $point] failed: [dict get $row valid]" }
+    }
+    return [llength $rows]
+}
+
 # figures of a re-simulated point that lie outside the tolerances (dict figure -> {kind amount}),
 # where kind is abs (in the figure's unit) or rel (a fraction)
 proc ::hoopgain::sweep::compare {row result tolerances} {
     set fresh [dict create nfmin_db [dict get $result nfmin_db] gain_db [dict get $result gain_db] \
         k_24g [dict get $result k_f0] ft_ghz [expr {[dict get $result ft] / 1e9}] \
-        zopt_r [lindex [dict get $result zopt] 0] nfmin_sp_db [dict get $result nfmin_sp_db]]
+        zopt_r [lindex [dict get $result zopt] 0] nfmin_sp_db [dict get $result nfmin_sp_db] rn_ohm [dict get $result rn]]
     set outside {}
     dict for {figure tolerance} $tolerances {
         lassign $tolerance kind amount

@@ -381,6 +381,13 @@ def prepare(args, stack):
     run_kpex(args, os.path.join(args.work, 'kpex.gds'))
 
 
+def own_tmpdir(args):
+    # KLayout runs of parallel extractions would otherwise share the kit's fixed temporary file names
+    folder = os.path.abspath(os.path.join(args.work, 'tmp'))
+    os.makedirs(folder, exist_ok=True)
+    return dict(os.environ, TMPDIR=folder)
+
+
 def run_lvs(args, gds, netlist):
     deck = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech', 'lvs', 'sg13g2.lvs')
     if os.path.exists(netlist):
@@ -391,7 +398,7 @@ def run_lvs(args, gds, netlist):
                '-rd', 'net_only=true', '-rd', 'no_simplify=true', '-rd', 'top_lvl_pins=true',
                '-rd', f'log={os.path.abspath(os.path.join(args.work, "lvs.log"))}']
     with open(os.path.join(args.work, 'lvs.out'), 'w') as log:
-        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=own_tmpdir(args)).returncode
     if status != 0 or not os.path.isfile(netlist):
         fail(f'the kit LVS deck failed on {gds} (see {args.work}/lvs.out)')
 
@@ -405,7 +412,7 @@ def run_kpex(args, gds):
     if os.path.exists(stale):
         os.remove(stale)
     with open(os.path.join(args.work, 'kpex.out'), 'w') as log:
-        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=own_tmpdir(args)).returncode
     if status != 0:
         fail(f'KPEX exited with {status} (see {args.work}/kpex.out)')
     stem = os.path.splitext(os.path.basename(gds))[0]

@@ -26,14 +26,16 @@ if [ "${1:-}" = --one ]; then
   kind=$1 w=$2 s=$3 d=$4 nr=$5
   name=$(cell_name "$@")
   rm -f "build/spirals/$name".{state,gds,spice} "build/signoff/spiral-$name/report.json"
+
+  # The kit's PCell library writes its preprocessed modules by fixed name into the temporary folder
+  # and deletes them after loading, so every job of a parallel run needs a folder of its own.
+  export TMPDIR=$PWD/build/spirals/tmp/$name
+  rm -rf "$TMPDIR"
+  mkdir -p "$TMPDIR"
   set +e
-  # the kit's PCell library writes its preprocessed modules to a fixed name in the temporary folder,
-  # so KLayouts that start together delete each other's: each draw gets a folder of its own
-  scratch=$(mktemp -d)
-  TMPDIR=$scratch klayout -zz -rd cell="$name" -rd kind="$kind" -rd w="$w" -rd s="$s" -rd d="$d" -rd nr_r="$nr" \
+  klayout -zz -rd cell="$name" -rd kind="$kind" -rd w="$w" -rd s="$s" -rd d="$d" -rd nr_r="$nr" \
     -rd out="build/spirals/$name.gds" -r tools/spirals/draw_spiral.py >"build/spirals/$name.draw.log" 2>&1
   drawn=$?
-  rm -rf "$scratch"
   if [ $drawn -eq 3 ]; then
     echo "under $(grep -o 'draws d [0-9.]*' "build/spirals/$name.draw.log" | cut -d' ' -f3)" >"build/spirals/$name.state"
     exit 0

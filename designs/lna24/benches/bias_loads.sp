@@ -3,8 +3,8 @@
 .param ic_plan = 1.15m
 VDD VDD 0 {vdd}
 VCELL VDD VDDC 0
-VEN EN 0 dc {vdd} pulse(0 {vdd} 10n 100p 100p 2u 4u)
-XDUT EN VDDC 0 VB1 VB2 VB3 VB4 lna24_bias
+VEN EN 0 dc {vdd} pulse(0 {vdd} 10n 100p 100p 1000n 4u)
+XDUT EN VDDC 0 VB1 VB2 VB3 VB4 X S lna24_bias
 
 * stage 1: Q1 under the cascode Q2, Q2's collector to VDD through Ld1
 XQ1 X1 VB1 0 0 npn13G2l Nx=4 le=2.5u
@@ -14,6 +14,8 @@ VQ2 VDD C2 0
 CIN1 VB1 RF1 0.5p
 RS1 RF1 0 50
 CB2 VB2 0 1p
+* T1's centre-tap capacitor sits on node X through L2
+CX X 0 2p
 
 * stage 2, current reuse: Q3 through Ld2 into node S, Q4 from S to VDD
 XQ3 S3 VB3 0 0 npn13G2l Nx=4 le=2.5u

@@ -20,21 +20,32 @@ POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 PMOS = [('XMPI', 'EN', 'VDD', 'ENB'), ('XMPG', 'EN', 'VDD', 'PG'), ('XMP1', 'PG', 'VDD', 'A'),
         ('XMP2', 'PG', 'VDD', 'PG'), ('XMP4', 'PG', 'VDD', 'NG'), ('XMP3', 'PG', 'VDD', 'D1'),
         ('XMS2', 'PG', 'VDD', 'SU'), ('XMSS', 'ENB', 'VDD', 'SK'), ('XMS1', 'SU', 'SK', 'A'),
-        ('XMPS', 'ENB', 'VDD', 'T')]
-# nMOS row, left to right: instance, PCell, gate, even strips, odd strips
-NMOS = [('XMNI', 'nmosHV', 'EN', 'VSS', 'ENB'), ('XMDA', 'nmosHV', 'ENB', 'VSS', 'A'),
+        ('XMPS', 'ENB', 'VDD', 'T'), ('XMPP', 'ENB', 'VDD', 'T2')]
+# nMOS row, left to right: instance, PCell, gate, even strips, odd strips; the pMOS clamps of PX and PS
+# stand in it too, their drains on the VSS rail
+NMOS = [('XMNI', 'nmosHV', 'EN', 'VSS', 'ENB'), ('XMSB', 'nmosHV', 'EN', 'VSS', 'MB'),
+        ('XMDA', 'nmosHV', 'ENB', 'VSS', 'A'),
         ('XMS3', 'nmosHV', 'VDD', 'VSS', 'SU'), ('XMDS', 'nmosHV', 'ENB', 'VSS', 'SU'),
         ('XMDN', 'nmosHV', 'ENB', 'VSS', 'NG'),
         ('XMN0', 'nmos', 'NG', 'VSS', 'NG'), ('XMNS', 'nmos', 'NG', 'VSS', 'F'),
-        ('XMNF', 'nmosHV', 'D1', 'F', 'VDD'), ('XMDD', 'nmosHV', 'ENB', 'VSS', 'D1'),
-        ('XMDF', 'nmosHV', 'ENB', 'VSS', 'F'), ('XMDG', 'nmosHV', 'ENB', 'VSS', 'VB2')]
+        ('XMNF', 'nmosHV', 'D1', 'F', 'VDD'), ('XMC', 'nmosHV', 'VB2', 'ER', 'D1'),
+        ('XMDD', 'nmosHV', 'ENB', 'VSS', 'D1'), ('XMDF', 'nmosHV', 'ENB', 'VSS', 'F'),
+        ('XMDG', 'nmosHV', 'ENB', 'VSS', 'DG'), ('XMMD', 'nmosHV', 'ENB', 'VSS', 'M'),
+        ('XMR', 'nmosHV', 'G', 'P', 'G'), ('XMK', 'nmosHV', 'G', 'VB2', 'G'),
+        ('XMFX', 'nmosHV', 'G', 'PX', 'VDD'), ('XMCX', 'pmosHV', 'VB2', 'VSS', 'PX'),
+        ('XMFS', 'nmosHV', 'G', 'PS', 'VDD'), ('XMCS', 'pmosHV', 'VB2', 'VSS', 'PS')]
+# clamps in an n-well of their own, which an ntap1 on their left ties to their source: instance, well
+WELLS = {'XMCX': 'PX', 'XMCS': 'PS'}
 # HBT row, QA in the middle of QB1..QB8: instance, PCell, collector, base, emitter
 NPN = [(f'XQB{i}', 'npn13G2V', 'PG', 'A', 'B') for i in range(1, 5)] + [('XQA', 'npn13G2V', 'A', 'A', 'VSS')] + \
       [(f'XQB{i}', 'npn13G2V', 'PG', 'A', 'B') for i in range(5, 9)] + \
-      [('XQC', 'npn13G2', 'D1', 'VQ', 'ER'), ('XQR', 'npn13G2L', 'ER', 'BR', 'E0'), ('XQD', 'npn13G2', 'VQ', 'VQ', 'M')]
+      [('XQR', 'npn13G2L', 'ER', 'BR', 'E0'), ('XQD', 'npn13G2', 'VQ', 'VQ', 'M')]
 # rppd row: instance, net of the first pin (bottom left), net of the other
-RES = [('XRP', 'VSS', 'B'), ('XRE', 'E0', 'VSS'), ('XRX', 'F', 'BR'), ('XRM', 'M', 'VSS'), ('XRT', 'T', 'VB2'), ('XRQ', 'VQ', 'VB2'),
-       ('XRB1A', 'F', 'H1'), ('XRB1B', 'VB1', 'H1'), ('XRB3A', 'F', 'H3'), ('XRB3B', 'VB3', 'H3'), ('XRB4', 'VB4', 'VB2')]
+RES = [('XRP', 'VSS', 'B'), ('XRE', 'E0', 'VSS'), ('XRX', 'F', 'BR'), ('XRM', 'M', 'MB'), ('XRT', 'T', 'VB2'), ('XRQ', 'VQ', 'VB2'),
+       ('XRDG', 'VB2', 'DG'), ('XRB1A', 'F', 'H1'), ('XRB1B', 'VB1', 'H1'), ('XRB3A', 'F', 'H3'), ('XRB3B', 'VB3', 'H3'),
+       ('XRB4', 'VB4', 'VB2'), ('XRPT', 'T2', 'P'), ('XRG', 'T2', 'G'), ('XRPB', 'P', 'VSS')]
+# turned over, pins up: RPB's current returns through N4's VSS, not through N3's, which is the delta-VBE loop's
+TURNED = {'XRPB'}
 # MIMs, left to right: instance, net of the top plate (the bottom plate is VSS)
 CAPS = [('XCH1', 'H1'), ('XCH3', 'H3'), ('XC2', 'VB2')]
 
@@ -52,6 +63,8 @@ PIN_CLEAR = 0.6      # least distance of stubs that enter a channel from opposit
 RAIL = 2.0           # VDD and VSS rails, Metal1 and Metal2
 TAP = 1.0            # ntap1 and ptap1 strips in the rails
 HEAD = 0.48          # gate poly past the active edge, with its contact
+WELL = 0.62          # n-well past the active of a clamp's well tap, as the pmosHV PCell draws it
+TAP_WIDTH = 1.0      # a clamp's well tap
 BAR = (0.70, 0.98)   # Metal1 bar joining drains, past the active edge
 MOS_GAP = 1.5        # between MOS PCell outlines
 HBT_GAP = 1.0
@@ -121,6 +134,10 @@ class Device:
 
     def to_top(self, box):
         return pya.DTrans(0, self.mirror, pya.DVector(self.x, self.y)) * box
+
+    # the outline's lowest edge at y (top coordinates)
+    def stand_on(self, y):
+        self.y = snap(self.y + y - self.to_top(self.outline).bottom)
 
     def add(self, layer, box):
         self.shapes.append((layer, box))
@@ -210,11 +227,23 @@ class Hbt(Device):
         return self.to_top(self.emitter).center()
 
 
+# An ntap1 that ties the n-well of a clamp to the clamp's source; its outline is the n-well's edge.
+class WellTap(Device):
+    def __init__(self, net, height):
+        super().__init__(f'{net} well tap', 'ntap1', {'w': text(TAP_WIDTH), 'l': text(height)})
+        active = local_boxes(self.cell, (1, 0))[0]
+        metal = local_boxes(self.cell, (8, 0))[0]
+        self.outline = active.enlarged(WELL, WELL)
+        self.reach, self.far = self.outline.top, 0.0
+        self.pins.append(Pin(self, net, metal, 1, metal.width()))
+
+
 class Resistor(Device):
     def __init__(self, name, first, second):
         single(name)
         w, l, bends = um(name, 'w'), um(name, 'l'), int(round(size(sizes, name, 'b')))
         super().__init__(name, 'rppd', {'w': text(w), 'l': text(l), 'b': bends})
+        self.mirror = name in TURNED
         pins = sorted(local_boxes(self.cell, (8, 2)), key=lambda box: (round(box.bottom, 3), box.left))
         if len(pins) != 2:
             fail(f'lna24_bias: {name}: the rppd PCell drew {len(pins)} pins')
@@ -233,6 +262,15 @@ drawn = set(by_name) | {name for name, _ in CAPS}
 missing = sorted(set(sizes) - drawn)
 if missing:
     fail(f'lna24_bias: the schematic has instances that this layout does not draw: {" ".join(missing)}')
+
+# each clamp's well tap, as tall as the clamp's active
+well_taps, nmos_row = {}, []
+for device in nmos:
+    if device.name in WELLS:
+        height = local_boxes(device.cell, (1, 0))[0].height()
+        well_taps[device.name] = WellTap(WELLS[device.name], height)
+        nmos_row.append(well_taps[device.name])
+    nmos_row.append(device)
 
 
 # channels: Metal1 stubs from the pins, Metal2 tracks along, Metal3 trunks between channels
@@ -313,7 +351,7 @@ class Channel:
 main, n2, n3, n4 = Channel(2), Channel(5), Channel(7), Channel(9)
 for device in pmos:
     device.channels = {1: main}
-for device in nmos:
+for device in nmos_row:
     device.mirror = True
     device.channels = {-1: main}
 for device in hbts:
@@ -336,7 +374,7 @@ def row(devices, gap, opposite=()):
 
 
 pmos_right = row(pmos, MOS_GAP)
-nmos_right = row(nmos, MOS_GAP, [pin for device in pmos for pin in device.pins])
+nmos_right = row(nmos_row, MOS_GAP, [pin for device in pmos for pin in device.pins])
 npn_right = row(hbts, HBT_GAP)
 res_right = row(resistors, RES_GAP, [pin for device in hbts for pin in device.pins])
 rows_right = snap(max(pmos_right, nmos_right, npn_right, res_right))
@@ -487,8 +525,10 @@ bar = Trunk('B', pin_x('XRP', 'B'), TRUNK, [n4], [(6, 'via3', lambda: quads[0].e
 trunks.append(bar)
 
 # Supplies. RP and QA's emitter share N3's VSS track and its own trunk to the rail, so that the currents
-# of RE and RM, which return through N4, drop nothing inside the delta-VBE loop.
+# of RE and RPB, which return through N4, drop nothing inside the delta-VBE loop. The followers of PX and
+# PS have a VDD trunk of their own.
 trunks.append(Trunk('VDD', pin_x('XMNF', 'VDD'), TRUNK_WIDE, [main], [(0, 'rail', lambda: rails['VDD'])]))
+trunks.append(Trunk('VDD', pin_x('XMFS', 'VDD'), TRUNK_WIDE, [main], [(0, 'rail', lambda: rails['VDD'])]))
 trunks.append(Trunk('VSS', pin_x('XRP', 'VSS'), TRUNK_WIDE, [n3], [(4, 'rail', lambda: rails['VSS'])]))
 trunks.append(Trunk('VSS', pin_x('XRE', 'VSS'), TRUNK_WIDE, [n4], [(4, 'rail', lambda: rails['VSS'])]))
 n3.widths['VSS'] = n4.widths['VSS'] = TRUNK_WIDE
@@ -497,20 +537,28 @@ n3.widths['VSS'] = n4.widths['VSS'] = TRUNK_WIDE
 quad_a = hbt('XQA').x + hbt('XQA').emitter.center().x
 trunks.append(Trunk('A', quad_a + 2.0, TRUNK, [main, n2, n3]))
 trunks.append(Trunk('PG', pin_x('XQB8', 'PG') + 2.0, TRUNK, [main, n3]))
-trunks.append(Trunk('D1', pin_x('XQC', 'D1'), TRUNK, [main, n3]))
+trunks.append(Trunk('ER', pin_x('XMC', 'ER'), TRUNK, [main, n3]))
 trunks.append(Trunk('F', pin_x('XRX', 'F'), TRUNK, [main, n3]))
 trunks.append(Trunk('T', pin_x('XRT', 'T'), TRUNK, [main, n3]))
 trunks.append(Trunk('VB2', pin_x('XRQ', 'VB2'), TRUNK, [main, n3, n4]))
 trunks.append(Trunk('VQ', pin_x('XQD', 'VQ'), TRUNK, [n2, n3]))
 trunks.append(Trunk('BR', pin_x('XQR', 'BR'), TRUNK, [n2, n3]))
+trunks.append(Trunk('M', pin_x('XMMD', 'M'), TRUNK, [main, n3]))
+trunks.append(Trunk('MB', pin_x('XRM', 'MB'), TRUNK, [main, n4]))
+trunks.append(Trunk('DG', pin_x('XRDG', 'DG'), TRUNK, [main, n3]))
+trunks.append(Trunk('T2', pin_x('XRPT', 'T2'), TRUNK, [main, n3]))
+trunks.append(Trunk('G', pin_x('XRG', 'G'), TRUNK, [main, n3]))
+trunks.append(Trunk('P', pin_x('XRPT', 'P'), TRUNK, [main, n3, n4]))
 
-# tracks; the port EN reaches the left edge and VB1..VB4 the right edge
-for device in pmos + nmos + hbts + resistors:
+# tracks; the port EN reaches the left edge, VB1..VB4, PX and PS the right edge
+for device in pmos + nmos_row + hbts + resistors:
     for pin in device.pins:
         pin.channel().pins.append(pin)
 main.reach['EN'] = 0.0
 for net in ('VB1', 'VB2', 'VB3', 'VB4'):
     n3.reach[net] = right
+for net in ('PX', 'PS'):
+    main.reach[net] = right
 for channel in (main, n2, n3, n4):
     channel.assign()
 
@@ -522,26 +570,26 @@ for device in pmos:
     device.y = snap(y)
 main.y0 = snap(max(device.y + device.reach for device in pmos) + 0.3)
 nmos_bottom = main.y0 + main.height + 0.3
-for device in nmos:
+for device in nmos_row:
     device.y = snap(nmos_bottom + device.reach)
-vss_bottom = snap(max(device.y - min(device.outline.bottom, -device.far) for device in nmos) + 1.0)
+vss_bottom = snap(max(device.y - min(device.outline.bottom, -device.far) for device in nmos_row) + 1.0)
 rails['VSS'] = pya.DBox(0, vss_bottom, rows_right, vss_bottom + RAIL)
 n2.y0 = snap(vss_bottom + RAIL + 0.3)
 for device in hbts:
     device.y = snap(n2.y0 + n2.height + 0.3 - device.outline.bottom)
 n3.y0 = snap(max(device.y + device.outline.top for device in hbts) + 0.3)
 for device in resistors:
-    device.y = snap(n3.y0 + n3.height + 0.3 - device.outline.bottom)
+    device.stand_on(n3.y0 + n3.height + 0.3)
 n4.y0 = snap(max(pin.edge() for device in resistors for pin in device.pins if pin.channel() is n4) + 0.3)
 stack_y = snap(n4.y0 + n4.height + 0.5)
-plate_y = max(stack_y + STACK + 1.0, max(device.y + device.outline.top for device in resistors) + 0.5)
+plate_y = max(stack_y + STACK + 1.0, max(device.to_top(device.outline).top for device in resistors) + 0.5)
 for cap in caps:
     cap.stack_y = stack_y
     cap.y0 = snap(plate_y)
 
 
 # drawing
-for device in pmos + nmos + hbts + resistors:
+for device in pmos + nmos_row + hbts + resistors:
     device.draw()
 for device in pmos:
     device.draw_rail(RAIL)
@@ -573,10 +621,16 @@ for net, box in rails.items():
 nwell_top = max(device.y + device.outline.top for device in pmos)
 put(NWELL, pya.DBox(-0.5, -0.5, rows_right + 0.5, nwell_top))
 
+# each clamp's n-well, over the clamp and its tap
+for name, tap in well_taps.items():
+    put(NWELL, tap.to_top(tap.outline) + by_name[name].to_top(by_name[name].outline))
+
 # port labels on Metal2
 drawing.label('M2', 'EN', main.span['EN'][0] + 0.2, main.y('EN'))
 for net in ('VB1', 'VB2', 'VB3', 'VB4'):
     drawing.label('M2', net, n3.span[net][1] - 0.2, n3.y(net))
+for net in ('PX', 'PS'):
+    drawing.label('M2', net, main.span[net][1] - 0.2, main.y(net))
 drawing.label('M2', 'VDD', rails['VDD'].center().x, rails['VDD'].center().y)
 drawing.label('M2', 'VSS', rails['VSS'].center().x, rails['VSS'].center().y)
 

@@ -20,10 +20,13 @@ schematic.
 | VB2 | out | Q2's base, bypassed by C2 (1 pF) in the cell |
 | VB3 | out | Q3's base, through RB3B (2 kohm) from the hold node H3 |
 | VB4 | out | Q4's base, through RB4 (2 kohm) from VB2 |
+| PX | out | stage 1's node X (T1's centre tap), precharged at wake and clamped to VB2 |
+| PS | out | stage 2's node S (Q4's emitter), precharged at wake and clamped to VB2 |
 
 The stage devices are planned as Q1 = Q3 = npn13G2l (Nx 4, le 2.5 um) and Q2 = Q4 = npn13G2 (Nx 2),
 at 1.15 mA each. The benches load the outputs with exactly these devices, stacked as in lna24 (Q1 under
-Q2, Q3 under Q4, the upper collectors at VDD), with the planned coupling and bypass capacitors.
+Q2, Q3 under Q4, the upper collectors at VDD), with the planned coupling and bypass capacitors, stage 1's
+centre-tap capacitor CX (2 pF) on node X and stage 2's Cs (5 pF) on node S.
 
 ## Design
 
@@ -48,10 +51,13 @@ reaches Ic1 multiplied by 1 + ln k = 2.7.
 The follower MNF (nmosHV) is the beta helper. It buffers QR's collector D1 onto F, which drives
 QR's base through RX and the bases of Q1 and Q3 through 4 kohm each (RB1A + RB1B, RB3A + RB3B).
 RX is 20 times 4 kohm because QR carries a twentieth of Q1's current, so both base currents drop the
-same voltage and Ic1 does not move with beta (249 to 1007 over the corners). QC, an npn13G2 with its
-base on VQ, 0.2 V below VB2, holds QR's collector-emitter voltage near 1.1 V, below BVCEO and close to
-Q1's 1.25 V. With its base on VB2 itself, QC's base-collector junction was forward biased by up to
-0.52 V (fast_hot). Q3 is planned equal to Q1 and shares the reference.
+same voltage and Ic1 does not move with beta (249 to 1007 over the corners). MC, an nmosHV with its gate
+on VB2, is QR's cascode and holds QR's collector ER near 1.1 V, below BVCEO and close to Q1's 1.25 V. An
+HBT cascode there (QC, npn13G2, base on a tap 0.2 V below VB2) had its base-collector junction forward
+biased by 0.31 V at the fast corners, since D1 sits only one VGS above F, and it carried 11 to 42 uA at
+VCE 1.40 to 1.82 V in the first nanoseconds of wake, while MP3 charged D1 ahead of QR. The MOS cascode has
+neither junction, and D1 may rise to the supply during wake. Q3 is planned equal to Q1 and shares the
+reference.
 
 ### Hold network
 
@@ -63,15 +69,43 @@ built from units.
 
 ### Cascode bases
 
-A string from VDD through the switch MPS, RT, RQ, the diode QD and RM sets
+A string from VDD through the switch MPS, RT, RQ, the diode QD, RM and the switch MSB sets
 VB2 = V(M) + VBE + I RQ. QD is an npn13G2 like Q2 at a lower density, and the string puts Q2's emitter,
-and Q4's, at 1.25 V at tt, half the supply, so that neither device of a stack exceeds BVCEO.
+and Q4's, at 1.25 V at tt, half the supply, so that neither device of a stack exceeds BVCEO. Asleep, MSB
+opens the string's foot so that VB2 is discharged only through RDG and MDG (tau about 120 ns with the 2 pF
+on VB2), and the weak MMD takes QD's emitter down with VQ so that QD is never reverse biased.
+
+### Precharge of X and S
+
+Asleep, node X (Q2's emitter and stage 1's centre tap with CX) and node S (Q4's emitter with Cs) have no
+DC path and sit near 0 V. Left to the stage devices, Q2 and Q4 would charge them at the enable edge from
+VCE of about 2.2 V, far above the 1.4 V BVCEO minimum and outside the model's valid range, and at under
+10 uA the 2.2 pC of CX and 5.5 pC of Cs would take 220 ns and 550 ns. The followers MFX and MFS (nmosHV)
+therefore charge X and S from VDD through the ports PX and PS before Q2 and Q4 conduct.
+
+Their gate G is a replica of their own operating point. MPP switches on a divider RPT/RPB that sets
+P = 1.15 to 1.19 V, and RG feeds the diode MR from G down to P, so that each follower stops where its own
+source reaches P at MR's current density. P lies below the steady state of X and S (1.21 to 1.28 V), so
+the followers draw only a few microamperes once the stages run (Ic2 within 0.4% of Ic1 at every corner),
+and above 1.1 V, so that Q2 and Q4 start with VCE under 1.4 V. MK clamps G to one VGS above VB2 while VB2
+rises, which keeps X and S from running ahead of VB2 and reverse biasing the base-emitter junctions of Q2
+and Q4. Nothing in the network draws current asleep.
+
+### Sleep entry
+
+When EN falls, Q1 and Q3 turn off with their hold networks (about 10 ns), and VB2 must stay up until they
+have, since Q2 and Q4 would otherwise carry the decaying currents while X and S fall. This is why VB2 is
+released through RDG and the string's foot is opened. X and S are then discharged by the clamps MCX and
+MCS, pmosHV devices whose gates sit on VB2 and whose wells are tied to their own sources, so that no
+base-emitter junction of Q2 or Q4 is reverse biased by more than one pMOS threshold (0.6 to 0.9 V), under
+the 1.0 V BVEBO minimum of the kit's process specification. Awake, both clamps are off with VB2 0.8 V above
+their sources.
 
 ### Enable and start-up
 
 MPI and MNI invert EN into ENB. Asleep, MPG pulls the mirror gate PG to
-VDD, MPS opens the string, and nmosHV switches pull A, SU, NG, D1, F and VB2 to VSS; through the
-resistors this holds VB1, VB3, VB4 and every HBT base at VSS. At the edge MS1 injects current into A
+VDD, MPS and MPP open the string and the precharge divider, and nmosHV switches pull A, SU, NG, D1 and F
+to VSS, and VB2 through RDG; through the resistors this holds VB1, VB3, VB4 and every HBT base at VSS. At the edge MS1 injects current into A
 through MSS while SU is low. MS2 copies the core current into SU against the weak sink MS3, so SU
 rises and MS1 lets go only once the mirror really conducts. A first start-up that sensed D1 instead
 failed on the extracted netlist at tt, slow_hot and fast_hot: D1 charged through MP3 before the core
@@ -117,30 +151,51 @@ at the end of the 1 us run reads the run length as a lower bound. One that settl
 fails the bench.
 
 By hand, H1 charges through RB1A with tau = 10 ns and needs ln(1 / 0.0376) = 3.3 tau to enter the band
-from zero, after the reference and VB2 have started. The bench reads 81 to 117 ns on the extracted netlist.
-Ten times CH1 gives tau = 100 ns and 534 to 861 ns, which is the planted fault hold_cap_x10.
+from zero, after the reference and VB2 have started. The bench reads 82 to 119 ns on the extracted netlist.
+Ten times CH1 gives tau = 100 ns and 535 to 863 ns, which is the planted fault hold_cap_x10.
 
 ## Results
 
 Rows of signoff/lna24.toml with cell lna24_bias, from `signoff run signoff/lna24.toml` on signoff's Magic
-extraction of the layout (SIGNOFF OPEN, with every lna24_bias row met). The limits are derived from the
-specification's rows as the about texts of the rows state. A stage current ratio of 2.01 is 5 mA over the
-2.48 mA that the cell and its loads draw at tt, rounded down.
+extraction of the layout (SIGNOFF OPEN, with every lna24_bias row met; the rows with 10 samples from the same
+run). The limits are derived from the specification's rows and from the safe area of the kit's process
+specification, as the about texts of the rows state. A stage current ratio of 2.01 is 5 mA over the 2.48 mA
+that the cell and its loads draw at tt, rounded down.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | 10 samples at tt |
 |---|---|---|---|---|---|---|---|
-| bias_idd (mA) | at most 5 | 2.477 | 2.589 | 1.725 | 3.341 | 2.210 | 1.703 to 3.051 |
-| bias_icell (mA) | at most 0.3 | 0.163 | 0.178 | 0.125 | 0.204 | 0.150 | 0.150 to 0.179 |
-| bias_isleep (uA) | at most 1 | 0.000076 | 0.00011 | 0.000075 | 0.00021 | 0.000076 | 0.000076 |
+| bias_idd (mA) | at most 5 | 2.502 | 2.606 | 1.746 | 3.378 | 2.233 | 1.971 to 2.859 |
+| bias_icell (mA) | at most 0.3 | 0.193 | 0.207 | 0.151 | 0.238 | 0.187 | 0.181 to 0.210 |
+| bias_isleep (uA) | at most 1 | 0.000076 | 0.00011 | 0.000075 | 0.00028 | 0.000076 | 0.000076 |
 | bias_lv_stress (V) | at most 1.32 | 0.801 | 0.774 | 0.856 | 0.748 | 0.847 | |
-| bias_vce_margin (V) | at least 0 | 0.144 | 0.102 | 0.120 | 0.126 | 0.149 | |
-| bias_ic_q1 (of 1.15 mA) | at most 2.01 | 1.008 | 1.052 | 0.697 | 1.366 | 0.896 | 0.651 to 1.245 |
-| bias_ic_q3 (of 1.15 mA) | at most 2.01 | 1.007 | 1.052 | 0.696 | 1.365 | 0.896 | 0.702 to 1.255 |
-| bias_wake (ns) | at most 200 | 94.7 | 98.3 | 116.8 | 81.0 | 87.4 | |
+| bias_vce_margin (V) | at least 0 | 0.147 | 0.110 | 0.124 | 0.119 | 0.146 | |
+| bias_vbc_max (V) | at most 0.1 | -0.306 | -0.239 | -0.228 | -0.382 | -0.351 | -0.330 to -0.282 |
+| bias_ic_q1 (of 1.15 mA) | at most 2.01 | 1.007 | 1.050 | 0.695 | 1.370 | 0.893 | 0.828 to 1.120 |
+| bias_ic_q3 (of 1.15 mA) | at most 2.01 | 1.006 | 1.049 | 0.695 | 1.369 | 0.893 | 0.732 to 1.300 |
+| bias_wake (ns) | at most 200 | 96.3 | 100.8 | 119.3 | 82.0 | 88.7 | |
+| bias_soa_wake (V) | at least 0 | 0.107 | 0.065 | 0.103 | 0.100 | 0.126 | |
+| bias_veb_margin (V) | at least 0 | 0.185 | 0.205 | 0.127 | 0.242 | 0.187 | |
 
-Q2 and Q4 follow Q1 and Q3 within 0.3%. At slow_cold the stage currents fall to 0.70 of plan, while their
-transconductance is 0.90 of the tt value because VT falls with the temperature. The corner crossings are
-in doc/corner_crossings.md.
+Q2 and Q4 follow Q1 and Q3 within 0.4%, the difference being what the precharge followers still deliver. At
+slow_cold the stage currents fall to 0.70 of plan, while their transconductance is 0.90 of the tt value
+because VT falls with the temperature. The largest VBC at the operating point is QR's at every corner and
+sample. The corner crossings are in doc/corner_crossings.md.
+
+## Safe operation
+
+The wake bench runs 1 us awake and 2 us asleep after EN falls and reads every HBT of the cell and the
+four planned stage devices at every time point. bias_soa_wake is the least BVCEO minimum - VCE wherever a
+device carries more than 10 uA, and bias_veb_margin the least BVEBO minimum - VEB at any time. On the
+extracted netlist the least BVCEO margin is Q2's during the wake at four corners (VCE 1.29 to 1.34 V when
+its current passes 10 uA, 36 to 45 ns after the edge) and, at slow_cold and fast_cold, Q2's or Q3's
+just after EN falls. The least BVEBO margin is Q4's, 0.3 to 0.5 us into the sleep, when the clamp MCS
+holds S 0.76 to 0.87 V above VB2.
+
+The largest VBC during the wake is 2.5 to 2.9 mV (QR, 0.5 ns after the edge). After EN falls, MDD
+discharges D1 and MC takes QR's collector down with it while QR's base still follows F through RX, so
+QR saturates with its base-collector junction forward biased by up to 0.65 V for a few nanoseconds,
+at base currents of microamperes. This is no breakdown, and no row judges it. Before the repair, QC's
+junction reached 0.68 to 0.88 V in the first 10 ns of every wake.
 
 Hand checks, each run in CI:
 
@@ -152,3 +207,5 @@ Hand checks, each run in CI:
 | wake of an exponential with tau 10 ns, from below | 3.279 tau = 32.79 ns | 32.79 ns | tests/bias.test, wake-rising |
 | the same from above, overshoot 0.5 | 2.548 tau = 25.48 ns | 25.48 ns | tests/bias.test, wake-falling |
 | lv_mos_v_max | largest of V(F), V(NG), V(F) - V(NG) | same within 1 uV | tests/bias_bench.test, op-lv-second-method |
+| vbc_max_v | largest VBC of QR, the QB row and the loads, read from the rawfile | same within 1 uV | tests/bias_bench.test, op-vbc-second-method |
+| soa_margin_v at tt, schematic netlist | ngspice's own vector arithmetic and meas on a fresh run: 1.4 V - VCE of Q2 and Q4 where Ic exceeds 10 uA | 0.0943 V both ways | tests/bias_bench.test, wake-soa-second-method (1 mV) |
