@@ -33,6 +33,16 @@ build/netlists/%.spice: designs/lna24/xschem/%.sch designs/lna24/xschem/%.sym
 	sed -i -E '/ (inductor2|inductor3)( |$$)/s/ m=[^ ]*//' $@
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
+# stage 1 takes every size from the sizing record
+build/netlists/lna24_s1.spice: designs/lna24/xschem/lna24_s1.sch designs/lna24/xschem/lna24_s1.sym designs/lna24/sizing.json hoopgain/lib/size.tcl
+	@mkdir -p build/netlists build/xschem_home/.xschem
+	cd build/netlists && HOME=$(CURDIR)/build/xschem_home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlists $(CURDIR)/$< >/dev/null
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	sed -i -E '/ (inductor2|inductor3)( |$$)/s/ m=[^ ]*//' $@
+	@grep -q '^\.subckt lna24_s1' $@ || { echo "netlist of lna24_s1 has no .subckt line"; exit 1; }
+	tclsh hoopgain/bin/hoopgain size apply designs/lna24/sizing.json stage1 $@ $@
+
 build/netlists/%.spice: designs/probes/%.spice
 	@mkdir -p build/netlists
 	cp $< $@
@@ -100,7 +110,7 @@ build/benches/s1/deck.sp: designs/lna24/benches/s1_bench.sp build/netlists/lna24
 lna: deps netlists layouts extract
 	signoff run signoff/lna24.toml
 
-test: deps netlists layouts kpex models/spirals.lib bench-s1
+test: deps netlists layouts kpex extract models/spirals.lib bench-s1
 	tclsh tests/all.tcl
 
 # Copies the locked specification; CI never calls this.

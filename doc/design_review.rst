@@ -59,9 +59,13 @@ entry reads 'open' and names the step that will.
      - m_sign either crashes on a missing card or cancels itself through shared equation code.
      - high
      - A card for every legal geometry, L1, L2, M from the model's own formulas, nearest-card selection.
-     - partly: 304 cards (models/spiral_cards.tsv), k from partial inductances, and models/spirals.lib picks
-       the card within the LVS tolerance or stops the run (tests/spiral.test, tests/spiral_lib.test); m_sign
-       itself is open (step 3)
+     - 304 cards (models/spiral_cards.tsv), k from partial inductances, and models/spirals.lib picks the card
+       within the LVS tolerance or stops the run (tests/spiral.test, tests/spiral_lib.test); the [[fault]]
+       m_sign (tests/faults/m_sign.patch on hoopgain::network::leq) rebuilds the record, netlist, layout and
+       own extraction against spec:s1_s21_24g, which signoff cannot judge yet because that row fails without
+       the fault at slow_hot (signoff/pending, lna24:faults:m_sign); tests/size.test m-sign-geometry
+       shows T1's snapped geometry change under the patch and cards-own-equation that the cards do not call
+       the network module's equation 3.3
    * - R8
      - The wake figure is judged against the end of its own transient.
      - high
@@ -114,14 +118,16 @@ entry reads 'open' and names the step that will.
      - `size` reads tables that exist only in build/.
      - high
      - `size` reads committed tables; CI re-simulates a few rows.
-     - partly: doc/step1_devices.tsv is committed with its run, and tests/step1_rows.test re-simulates three
-       rows in CI; `size` is open (step 3)
+     - doc/step1_devices.tsv is committed with its run, and tests/step1_rows.test re-simulates three rows in
+       CI; tests/size.test regenerate runs `hoopgain size lna24` on a copy of the committed files with no
+       build/ folder and gets designs/lna24/sizing.json byte for byte
    * - R16
      - The extracted netlist has no wire inductance, though Le is about 30 pH.
      - high
      - Series inductance from drawn length and width on every RF, bypass and ground-return wire.
-     - open: the extractor writes build/extracted/CELL.wires with R, length and width; the L column
-       and its insertion are listed in signoff/pending (hoopgain:wire-inductance)
+     - partly: Le is a kit inductor2 that `size` chooses by the model's input match (0.109 nH, Zin 39.5 +
+       4.3j ohm at 24 GHz, doc/lna24_s1.md); the extractor writes build/extracted/CELL.wires with R, length
+       and width; the L column and its insertion are listed in signoff/pending (hoopgain:wire-inductance)
    * - R17
      - Shortened sign-off benches step over K dips and band edges.
      - high
@@ -143,7 +149,9 @@ entry reads 'open' and names the step that will.
      - Le existed only in the wire table, so pre-layout runs saw no Le.
      - high
      - Le is a kit inductor2 in schematic and layout; a predicted wire table serves pre-layout runs.
-     - open: step 3
+     - partly: Le (XLE) is an inductor2 with its own card in the sizing record, the schematic and the layout,
+       so the stage bench sees it before layout (doc/lna24_s1.md); the predicted wire table is open
+       (signoff/pending, hoopgain:step3-size)
    * - R21
      - Wire rows keyed by resistor name miss after signoff renumbers devices.
      - high
@@ -179,8 +187,8 @@ entry reads 'open' and names the step that will.
        which keeps every base-emitter junction under the 1.0 V BVEBO minimum. CX is a planned load of the
        bias benches.
      - signoff run: bias_soa_wake (least BVCEO - VCE wherever Ic exceeds 10 uA, asleep, through the wake
-       and 2 us past the falling edge) 0.065 to 0.126 V and bias_veb_margin 0.127 to 0.242 V at the five
-       corners on the extracted netlist; `make crossings`: 0.030 V and 0.120 V at the least
+       and 2 us past the falling edge) 0.069 to 0.110 V and bias_veb_margin 0.126 to 0.242 V at the five
+       corners on the extracted netlist; `make crossings`: 0.035 V and 0.119 V at the least
        (doc/corner_crossings.md); tests/bias.test safety-*; tests/bias_bench.test wake-soa-second-method
    * - R26
      - QC's base-collector junction was forward biased by 0.325 V at fast_hot and 0.307 V at fast_cold at
@@ -189,7 +197,7 @@ entry reads 'open' and names the step that will.
      - medium
      - QC replaced by MC, an nmosHV cascode with its gate on VB2, which holds QR's collector near 1.1 V and
        has no junction to forward bias.
-     - signoff run: bias_vbc_max -0.382 to -0.228 V at the five corners and -0.330 to -0.282 V over 10
+     - signoff run: bias_vbc_max -0.381 to -0.229 V at the five corners and -0.328 to -0.280 V over 10
        mismatch samples (QR at every point); the wake bench prints 2.5 to 2.9 mV as the largest VBC during
        the wake (doc/lna24_bias.md); tests/bias_bench.test op-vbc-second-method
    * - R27

@@ -6,3 +6,5 @@ package ifneeded hoopgain::twoport 0.1 [list source [file join $dir lib twoport.
 package ifneeded hoopgain::network 0.1 [list source [file join $dir lib network.tcl]]
 package ifneeded hoopgain::spiral 0.1 [list source [file join $dir lib spiral.tcl]]
 package ifneeded hoopgain::bias 0.1 [list source [file join $dir lib bias.tcl]]
+package ifneeded hoopgain::size 0.1 [list source [file join $dir lib size.tcl]]
+package ifneeded hoopgain::rfbench 0.1 [list source [file join $dir lib rfbench.tcl]]

@@ -101,9 +101,9 @@ test wake-soa-second-method {soa_margin_v equals the least BVCEO margin of Q2 an
     ::hoopgain::spice::runfolder $folder
     set deck "* second reading of the safe area\n.include [file join $::work wake corner.inc]\n.include $::netlist\n"
     append deck ".include [file join $::root designs lna24 benches bias_loads.sp]\n.control\n"
-    append deck "save all @q.xq2.qnpn13g2\[ic\] @q.xq4.qnpn13g2\[ic\]\ntran 0.1n 3010n 0 0.2n\n"
+    append deck "save all @q.xq2.qnpn13g2l\[ic\] @q.xq4.qnpn13g2\[ic\]\ntran 0.1n 3010n 0 0.2n\n"
     foreach n {2 4} node {x s} {
-        append deck "let on$n = @q.xq$n.qnpn13g2\[ic\] gt 10u\n"
+        append deck "let on$n = @q.xq$n.qnpn13g2[expr {$n == 2 ? {l} : {}}]\[ic\] gt 10u\n"
         append deck "let margin$n = on$n * (1.4 - (v(vdd) - v($node))) + (1 - on$n) * 9\n"
         append deck "meas tran least$n min margin$n\n"
     }

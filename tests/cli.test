@@ -7,6 +7,6 @@ test cli-2 {unknown subcommand} -body { run frobnicate } -match glob -result {1 
 test cli-3 {missing argument} -body { run units } -match glob -result {1 {hoopgain: units needs VALUE*}}
 test cli-4 {units works} -body { run units 520p H } -result {0 {5.2e-10 520pH}}
 test cli-5 {garbled number fails loudly} -body { run units 2..1u } -match glob -result {1 {hoopgain: not an SI number*}}
-test cli-6 {a planned subcommand says it is not built} -body { run size lna24 } -match glob -result {1 {hoopgain: 'size' is not built yet*}}
+test cli-6 {a planned subcommand says it is not built} -body { run report lna24 } -match glob -result {1 {hoopgain: 'report' is not built yet*}}
 test cli-7 {a unit given as a separate word must be a known unit} -body { run units 5 furlongs } -match glob -result {1 {hoopgain: unknown unit "furlongs"*}}
 cleanupTests

@@ -84,13 +84,40 @@ test extract-hbt-wire {ext_hbt: base wire with its via stack against the hand co
     list [within $r $::hand(hbt_wire_ohm) $::hand(tolerance)] [dict get $cards XQ1]
 } -result {1 {C__1 B__1 VSS VSS npn13G2 Nx=2}}
 
-test extract-s1 {lna24_s1: schematic names, every device, the RF wires and CT tapping the LA wire} -body {
+# schematic net of an extracted node: NAME__2 is a piece of NAME
+proc base_net {node} { regsub {__\d+$} $node {} }
+
+test extract-s1 {lna24_s1: every schematic device under its name and on its nets, the RPPD with the schematic's size, and each RF wire between two pieces of one net} -body {
     set cards [read_netlist [extract_into lna24_s1]]
-    set devices [lsort [lmap {name card} $cards { if {[string match X* $name]} { set name } else continue }]]
-    set wires [lsort [lmap {name card} $cards { if {[string match RW* $name]} { set name } else continue }]]
-    list $devices [lindex [dict get $cards XQ1] 0] [lindex [dict get $cards XQ1] 1] $wires \
-        [string match C1* [lindex [dict get $cards XCT] 0]]
-} -result {{XCB XCT XCX XQ1 XQ2 XT1} C1 IN {RW1_1 RW1_2 RW2 RW3 RW4} 1}
+    set f [open [file join $::root build netlists lna24_s1.spice]]; set text [read $f]; close $f
+    set schematic [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(X\S+)\s+(.*)$} $line -> name rest]} { dict set schematic $name $rest }
+    }
+    set wrong {}
+    if {[lsort [dict keys $schematic]] ne [lsort [lmap {name card} $cards { if {[string match X* $name]} { set name } else continue }]]} {
+        lappend wrong "devices differ from the schematic's"
+    }
+    dict for {name card} $schematic {
+        if {![dict exists $cards $name]} continue
+        set nets [lmap word [dict get $cards $name] { if {[string match *=* $word]} break; base_net $word }]
+        set want [lsearch -all -inline -not -glob [lrange $card 0 end] *=*]
+        if {$nets ne $want} { lappend wrong "$name on {$nets}, the schematic's on {$want}" }
+    }
+    foreach key {w l} {
+        regexp "$key=(\\S+)" [dict get $schematic XRBB] -> want
+        regexp "$key=(\\S+)" [dict get $cards XRBB] -> drawn
+        if {abs([::hoopgain::units::spice $drawn] / [::hoopgain::units::spice $want] - 1) > 0.01} { lappend wrong "XRBB $key $drawn" }
+    }
+    set wires {}
+    dict for {name card} $cards {
+        if {![string match RW* $name]} continue
+        lassign [lindex $card 0] a b
+        if {[base_net $a] ne [base_net $b] || $a eq $b} { lappend wrong "$name joins $a and $b" }
+        lappend wires [base_net $a]
+    }
+    list $wrong [lsort $wires]
+} -result {{} {B2 C1 C2 E1 NI VB1 VDD VSS X XE}}
 
 test extract-inductor2 {a one-turn inductor2, which the kit's deck names 'inductor'} -body {
     set cell inductor2_w4_s2p1_d60_n1

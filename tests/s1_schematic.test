@@ -21,10 +21,10 @@ proc s1check {figures} {
     return $bad
 }
 
-set ::good {ic1 1.6e-3 ic2 1.6e-3 s21_db_24g 12.8 vce1 1.2 vce2 1.25 vbc1 -0.25 vbc2 -0.3}
+set ::good {ic1 1.15e-3 ic2 1.15e-3 s21_db_24g 15.8 vce1 1.2 vce2 1.25 vbc1 -0.25 vbc2 -0.3}
 test s1check-1 {inside the window} -body { s1check $::good } -result {}
 test s1check-2 {S21 just past the upper and the lower edge} -body {
-    list [s1check [dict merge $::good {s21_db_24g 15.95}]] [s1check [dict merge $::good {s21_db_24g 9.85}]]
+    list [s1check [dict merge $::good {s21_db_24g 19.05}]] [s1check [dict merge $::good {s21_db_24g 12.95}]]
 } -result {s21_db_24g s21_db_24g}
 test s1check-3 {current just past +10% and -10%, Q1 then Q2} -body {
     set up [expr {1.101 * $hand(ic_a)}]

@@ -22,9 +22,16 @@ proc rppd_formula {w l b m} {
     expr {(70.0e-6 / $w + 260.0 * (($b + 1) * $l + (1.081 * ($w + 6.0e-9) + 0.18e-6) * $b) / ($w + 6.0e-9)) / $m}
 }
 
+# An rppd sized from the sizing record shows SIZED for w, l, b and its value: a typed value there
+# could not be checked against the schematic and would go stale when the record changes.
 proc stale {path} {
     set wrong {}
     foreach r [rppd_values $path] {
+        set sized [lmap key {w l b value} { expr {[dict get $r $key] eq "SIZED"} }]
+        if {1 in $sized} {
+            if {0 in $sized} { lappend wrong "[dict get $r name] mixes SIZED and typed w, l, b and value" }
+            continue
+        }
         set si {}
         foreach key {w l b m value} { lappend si [::hoopgain::units::spice [dict get $r $key]] }
         lassign $si w l b m shown
@@ -53,5 +60,13 @@ test values-2 {a value left from an older length is caught} -body {
 test values-3 {an rppd without a value fails} -body {
     rppd_values [makeFile "C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP\nw=0.5u\nl=14.73u}\n" novalue.sch]
 } -returnCodes error -match glob -result {*without value*}
+
+test values-4 {an rppd sized from the record shows SIZED throughout and is passed} -body {
+    stale [makeFile "C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBB\nw=SIZED\nl=SIZED\nmodel=rppd\nb=SIZED\nm=1\nvalue=SIZED}\n" sized.sch]
+} -result {}
+
+test values-5 {a typed value on an rppd sized from the record is caught} -body {
+    stale [makeFile "C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBB\nw=SIZED\nl=SIZED\nmodel=rppd\nb=SIZED\nm=1\nvalue=998}\n" typed.sch]
+} -result {{RBB mixes SIZED and typed w, l, b and value}}
 
 cleanupTests

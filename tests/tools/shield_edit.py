@@ -11,8 +11,13 @@ METAL1 = (8, 0)
 MARKER = (27, 0)
 WINDING = ((126, 0), (134, 0))
 
-source, cell_name, target, operation = sys.argv[1:5]
-values = sys.argv[5:]
+# the first spiral of one kind is edited: inductor3 unless --kind=KIND comes first
+arguments = sys.argv[1:]
+kind = 'inductor3'
+if arguments and arguments[0].startswith('--kind='):
+    kind = arguments.pop(0).split('=', 1)[1]
+source, cell_name, target, operation = arguments[:4]
+values = arguments[4:]
 layout = db.Layout()
 layout.read(source)
 cell = layout.cell(cell_name)
@@ -29,7 +34,10 @@ def region(gds):
     return db.Region(cell.begin_shapes_rec(layout.layer(*gds))).merged()
 
 
-marker = region(MARKER)
+spirals = [instance for instance in cell.each_inst() if instance.cell.basic_name() == kind]
+if not spirals:
+    sys.exit(f'no {kind} in {cell_name}')
+marker = db.Region(spirals[0].cell.begin_shapes_rec(layout.layer(*MARKER))).transformed(spirals[0].cplx_trans)
 outline = check_shield.footprint((region(WINDING[0]) + region(WINDING[1])) & marker, dbu)
 centre = outline.bbox().center()
 half = outline.bbox().width() // 2

@@ -16,6 +16,24 @@ close $f
 while {[regexp {@NF\(([^)]*)\)} $deck match resistance]} {
     set deck [string map [list $match [::hoopgain::network::nfcontrol $resistance]] $deck]
 }
+# @MODEL(X) and @DEVICE(X): instance X's model, or its model and sizes, in the first netlist given
+set instances {}
+foreach file $files {
+    if {[string match *.spice $file] && [file exists $file]} {
+        dict for {name cell} [::hoopgain::spice::subckts $file] {
+            foreach instance [dict get $cell instances] { dict set instances [lindex $instance 0] $instance }
+        }
+        break
+    }
+}
+while {[regexp {@(MODEL|DEVICE)\(([^)]*)\)} $deck match form name]} {
+    set key [string tolower $name]
+    if {![dict exists $instances $key]} { puts stderr "prepare: no instance $name for $match"; exit 1 }
+    lassign [dict get $instances $key] - - model params
+    set text $model
+    if {$form eq "DEVICE"} { dict for {parameter value} $params { append text " $parameter=$value" } }
+    set deck [string map [list $match $text] $deck]
+}
 set f [open [file join $folder deck.sp] w]
 puts -nonewline $f $deck
 close $f

@@ -1,0 +1,246 @@
+package require Tcl 8.6
+package require math::complexnumbers
+package require hoopgain::spice
+package require hoopgain::twoport
+
+# Measurements of the RF benches. A sweep is a list of {frequency S} rows as
+# hoopgain::twoport::readwrdata returns them, or of {frequency value} pairs; frequencies in Hz.
+namespace eval ::hoopgain::rfbench {
+    namespace export readpairs stability lowest minima refinement band at worst definitions assemble once
+    variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
+    # wrdata writes nine digits: 24 GHz reads back within 100 Hz
+    variable tolerance 1e3
+}
+
+proc ::hoopgain::rfbench::Fail {message} {
+    return -level 2 -code error -errorcode {HOOPGAIN RFBENCH} $message
+}
+
+# decimal only, as hoopgain::twoport reads: nan, inf and 0x10 are no numbers
+proc ::hoopgain::rfbench::Finite {text what} {
+    variable number
+    if {![regexp $number $text] || [scan $text %g value] != 1 || abs($value) == Inf} {
+        Fail "$what is not a finite number: \"$text\""
+    }
+    return $value
+}
+
+# pairs of finite numbers at rising frequencies
+proc ::hoopgain::rfbench::Pairs {pairs} {
+    if {![llength $pairs]} { Fail "no {frequency value} pairs" }
+    set last {}
+    foreach pair $pairs {
+        if {[catch {llength $pair} count] || $count != 2} { Fail "not a {frequency value} pair: \"$pair\"" }
+        set f [Finite [lindex $pair 0] frequency]
+        Finite [lindex $pair 1] "value at $f Hz"
+        if {$last ne {} && $f <= $last} { Fail "frequency $f does not increase (after $last)" }
+        set last $f
+    }
+}
+
+# readpairs PATH: the {frequency value} pairs of a file written by ngspice's `wrdata PATH VECTOR`
+# for one real vector, two numbers a line
+proc ::hoopgain::rfbench::readpairs {path} {
+    if {![file isfile $path]} { Fail "wrdata file missing: $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set pairs {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} continue
+        if {[llength $fields] != 2} { Fail "$path line $n: [llength $fields] fields, not 2 (frequency value)" }
+        if {[catch {
+            lappend pairs [list [Finite [lindex $fields 0] frequency] [Finite [lindex $fields 1] value]]
+        } message]} { Fail "$path line $n: $message" }
+    }
+    if {![llength $pairs]} { Fail "wrdata file has no data: $path" }
+    if {[catch {Pairs $pairs} message]} { Fail "$path: $message" }
+    return $pairs
+}
+
+# stability ROWS: {frequency K mu} for every {frequency S} row
+proc ::hoopgain::rfbench::stability {rows} {
+    if {![llength $rows]} { Fail "no S-parameter rows" }
+    lmap row $rows {
+        lassign $row f s
+        if {[catch {list $f [::hoopgain::twoport::rollett $s] [::hoopgain::twoport::mu $s]} result]} {
+            Fail "at $f Hz: $result"
+        }
+        set result
+    }
+}
+
+# lowest ROWS: a dict of k_min and mu_min with their frequencies f_k and f_mu over {frequency K mu}
+# rows in any order, as of several sweeps together
+proc ::hoopgain::rfbench::lowest {rows} {
+    if {![llength $rows]} { Fail "no stability rows" }
+    foreach row $rows {
+        if {[catch {llength $row} count] || $count != 3} { Fail "not a {frequency K mu} row: \"$row\"" }
+    }
+    lassign [::hoopgain::twoport::least [lmap row $rows { lrange $row 0 1 }]] fk k
+    lassign [::hoopgain::twoport::least [lmap row $rows { list [lindex $row 0] [lindex $row 2] }]] fmu mu
+    dict create k_min $k f_k $fk mu_min $mu f_mu $fmu
+}
+
+# minima PAIRS: the frequencies of the local minima of the values. A minimum lies below the point
+# before it and not above the point after it, so a flat floor counts once, at its first point; an
+# end of the sweep has one neighbour.
+proc ::hoopgain::rfbench::minima {pairs} {
+    Pairs $pairs
+    set values [lmap pair $pairs { lindex $pair 1 }]
+    set last [expr {[llength $values] - 1}]
+    set found {}
+    for {set i 0} {$i <= $last} {incr i} {
+        set value [lindex $values $i]
+        if {$i > 0 && $value >= [lindex $values $i-1]} continue
+        if {$i < $last && $value > [lindex $values $i+1]} continue
+        lappend found [lindex $pairs $i 0]
+    }
+    return $found
+}
+
+# refinement MINIMA LOW HIGH COARSE FINE: the sweeps {start stop points} at a step of FINE that
+# cover two COARSE steps either side of each minimum, inside LOW-HIGH; overlapping spans merge
+proc ::hoopgain::rfbench::refinement {minima low high coarse fine} {
+    foreach name {low high coarse fine} { set $name [Finite [set $name] $name] }
+    if {$coarse <= 0 || $fine <= 0 || $fine > $coarse} { Fail "steps must be positive, the fine one no larger: $coarse and $fine" }
+    if {$high <= $low} { Fail "the sweep $low-$high Hz is empty" }
+    if {![llength $minima]} { Fail "no minima to refine" }
+    set spans {}
+    foreach f $minima {
+        set f [Finite $f minimum]
+        if {$f < $low || $f > $high} { Fail "minimum at $f Hz lies outside $low-$high Hz" }
+        lappend spans [list [expr {max($low, $f - 2 * $coarse)}] [expr {min($high, $f + 2 * $coarse)}]]
+    }
+
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span start stop
+        if {[llength $merged] && $start <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $stop)}]
+        } else {
+            lappend merged $span
+        }
+    }
+
+    lmap span $merged {
+        lassign $span start stop
+        set steps [expr {($stop - $start) / $fine}]
+        if {abs($steps - round($steps)) > 1e-6} { Fail "$start-$stop Hz is not a whole number of $fine Hz steps" }
+        list $start $stop [expr {int(round($steps)) + 1}]
+    }
+}
+
+# at PAIRS FREQUENCY: the value at FREQUENCY; a sweep without it is an error
+proc ::hoopgain::rfbench::at {pairs frequency} {
+    variable tolerance
+    Pairs $pairs
+    set frequency [Finite $frequency frequency]
+    foreach pair $pairs {
+        if {abs([lindex $pair 0] - $frequency) <= $tolerance} { return [lindex $pair 1] }
+    }
+    Fail "the sweep holds no point at $frequency Hz"
+}
+
+# worst PAIRS LOW CENTRE HIGH least|greatest: {frequency value} of the extreme over a band sweep
+# that starts at LOW, ends at HIGH and holds CENTRE
+proc ::hoopgain::rfbench::worst {pairs low centre high which} {
+    variable tolerance
+    if {$which ni {least greatest}} { Fail "worst takes least or greatest, not \"$which\"" }
+    at $pairs $centre
+    foreach {edge index} [list $low 0 $high end] {
+        if {abs([lindex $pairs $index 0] - [Finite $edge "band edge"]) > $tolerance} {
+            Fail "the band sweep runs [lindex $pairs 0 0]-[lindex $pairs end 0] Hz, not $low-$high Hz"
+        }
+    }
+    ::hoopgain::twoport::$which $pairs
+}
+
+# band ROWS LOW CENTRE HIGH: the S-parameter figures of a band sweep, a dict of s21_db at CENTRE,
+# s11_db_max and s22_db_max, and the frequencies f11 and f22 of the two maxima
+proc ::hoopgain::rfbench::band {rows low centre high} {
+    if {![llength $rows]} { Fail "no S-parameter rows" }
+    foreach name {11 21 22} index {0 1 3} {
+        set pairs($name) [lmap row $rows {
+            lassign $row f s
+            set magnitude [::math::complexnumbers::mod [lindex $s $index]]
+            if {$magnitude == 0} { Fail "S$name is zero at $f Hz" }
+            list $f [expr {20 * log10($magnitude)}]
+        }]
+    }
+    lassign [worst $pairs(11) $low $centre $high greatest] f11 s11
+    lassign [worst $pairs(22) $low $centre $high greatest] f22 s22
+    dict create s21_db [at $pairs(21) $centre] s11_db_max $s11 f11 $f11 s22_db_max $s22 f22 $f22
+}
+
+# definitions PATH: the name of every subcircuit that PATH defines, once for each definition
+proc ::hoopgain::rfbench::definitions {path} {
+    set names {}
+    foreach line [::hoopgain::spice::lines $path] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} { lappend names $name }
+    }
+    return $names
+}
+
+proc ::hoopgain::rfbench::Read {path} {
+    if {![file isfile $path]} { Fail "missing file $path" }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    split [string trimright $text \n] \n
+}
+
+# assemble BODY GIVEN ROOT: {text dropped}, the bench body with the files that its .include lines
+# name (relative to ROOT) written in, less every subcircuit that one of the files GIVEN defines
+proc ::hoopgain::rfbench::assemble {body given root} {
+    set provided {}
+    foreach path $given { lappend provided {*}[definitions $path] }
+    set lines {}
+    foreach line [Read $body] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"]+?)"?\s*$} $line -> path]} {
+            lappend lines "* $line" {*}[Read [file join $root $path]]
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set kept {}
+    set dropped {}
+    set depth 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set word [lindex $words 0]
+        if {$depth} {
+            if {$word eq ".subckt"} { incr depth }
+            if {$word eq ".ends"} { incr depth -1 }
+            continue
+        }
+        if {$word eq ".subckt" && [lindex $words 1] in $provided} {
+            lappend dropped [lindex $words 1]
+            set depth 1
+            continue
+        }
+        lappend kept $line
+    }
+    if {$depth} { Fail "[file tail $body]: a .subckt that the netlist defines has no .ends" }
+    list "[join $kept \n]\n" $dropped
+}
+
+# once PATHS: every subcircuit that the files define is defined once; else an error
+proc ::hoopgain::rfbench::once {paths} {
+    set where [dict create]
+    foreach path $paths {
+        foreach name [definitions $path] { dict lappend where $name $path }
+    }
+    set twice {}
+    dict for {name files} $where {
+        if {[llength $files] > 1} { lappend twice "$name ([join $files {, }])" }
+    }
+    if {[llength $twice]} { Fail "subcircuits defined twice: [join $twice {; }]" }
+    dict keys $where
+}
+
+package provide hoopgain::rfbench 0.1

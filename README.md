@@ -7,6 +7,9 @@ A Tcl sizing tool for RF blocks on IHP SG13G2 (ngspice 45, xschem 3.4, KLayout 0
 - `make crossings`: the benches of lna24_bias at the corner crossings, on signoff's extraction of its layout (doc/corner_crossings.md); not part of CI.
 - `tclsh tools/benches/lna24_bias.tcl op|wake --corner NAME --netlist PATH --folder DIR`: a bench of the bias cell (doc/lna24_bias.md) by hand; under `signoff run` the same command takes the corner and netlist from signoff.
 - `make -j 5 devices step1-table`: draws, checks and extracts every HBT cell that designs/lna24/sweep/step1.grid reads, then sweeps the grid into doc/step1_devices.tsv (doc/step1_devices.md); make's -j sets the jobs of both tools, and neither is part of CI.
+- `tclsh hoopgain/bin/hoopgain size lna24`: sizes stage 1 from designs/lna24/design.tcl and the committed tables into designs/lna24/sizing.json (doc/lna24_s1.md); the Makefile writes the record's sizes onto the netlisted schematic.
+- `tclsh hoopgain/bin/hoopgain predict lna24 -stage s1`: the record's predicted figures against the stage bench at tt.
+- `tclsh tools/benches/stage.tcl sp|noise --stage s1 --corner NAME --netlist PATH --folder DIR`: the stage bench by hand (S-parameters over 1-60 GHz with refinement and the band, or noise at 290 K); under `signoff run` it is the benches s1_sp and s1_noise.
 - `make legal-spirals`: measures the legal set of the kit's spiral PCells (doc/legal_spirals.md); it takes tens of minutes and is not part of CI.
 
 PDK_ROOT must name the folder that holds the ihp-sg13g2 kit; the Makefile sets PDK=ihp-sg13g2 for ngspice and the kit's tools. `make deps` installs the Debian packages that the project uses and the machine lacks, and `make kpex` makes the Python 3.12 venv with klayout-pex (KPEX) in build/venv/kpex (Python 3.12 from PATH or from pyenv). The extractor runs under `$PYTHON_EXE`, or `python3`, with the klayout module.

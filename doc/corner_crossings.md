@@ -13,17 +13,17 @@ rows in signoff/lna24.toml, so no crossing is added as a corner.
 
 | crossing | MOS | HBT | RES, CAP | temp | idd (mA) | icell (mA) | isleep (uA) | lv_mos_v_max (V) | VCE margin (V) | VBC max (V) | Ic1 / 1.15 mA | t_wake (ns) | soa margin (V) | VEB margin (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_rcfast_hot | ss | wcs | bcs | 85 C | 3.083 | 0.251 | 0.00011 | 0.780 | 0.080 | -0.198 | 1.240 | 79.8 | 0.030 | 0.196 |
-| slow_rcfast_cold | ss | wcs | bcs | -40 C | 2.081 | 0.182 | 0.000075 | 0.860 | 0.103 | -0.199 | 0.828 | 90.4 | 0.078 | 0.120 |
-| fast_rcslow_hot | ff | bcs | wcs | 85 C | 2.823 | 0.197 | 0.00028 | 0.742 | 0.096 | -0.403 | 1.145 | 106.1 | 0.084 | 0.262 |
-| fast_rcslow_cold | ff | bcs | wcs | -40 C | 1.856 | 0.154 | 0.000076 | 0.843 | 0.131 | -0.348 | 0.742 | 118.5 | 0.112 | 0.202 |
+| slow_rcfast_hot | ss | wcs | bcs | 85 C | 3.085 | 0.251 | 0.00011 | 0.780 | 0.075 | -0.193 | 1.243 | 79.7 | 0.035 | 0.199 |
+| slow_rcfast_cold | ss | wcs | bcs | -40 C | 2.084 | 0.181 | 0.000075 | 0.860 | 0.105 | -0.201 | 0.830 | 90.5 | 0.084 | 0.119 |
+| fast_rcslow_hot | ff | bcs | wcs | 85 C | 2.833 | 0.196 | 0.00028 | 0.742 | 0.068 | -0.404 | 1.154 | 106.2 | 0.065 | 0.262 |
+| fast_rcslow_cold | ff | bcs | wcs | -40 C | 1.859 | 0.153 | 0.000076 | 0.843 | 0.108 | -0.347 | 0.744 | 118.6 | 0.096 | 0.202 |
 
-The least VCE margin at the operating point, 0.080 V at slow_rcfast_hot, belongs to the upper devices of the
-stacks, where fast resistors raise the stage currents to 1.24 of plan. The least safe-area margin over the
-wake transient, 0.030 V at the same crossing, is Q2's as its current passes 10 uA 28 ns after the edge
-(VCE 1.37 V), the thinnest of any corner or crossing. The least BVEBO margin, 0.120 V at slow_rcfast_cold, is Q4's during the sleep,
-as at the cold corners. The lowest current, 0.74 of plan at fast_rcslow_cold, lies within the spread of the
-corners themselves (0.70 at slow_cold).
+The planned loads are those of doc/lna24_bias.md, with stage 1's Q2 and CX from the sizing record. The least
+VCE margin at the operating point, 0.068 V at fast_rcslow_hot, belongs to the upper devices of the stacks.
+The least safe-area margin over the wake transient, 0.035 V at slow_rcfast_hot, is Q4's as its current passes
+10 uA 29 ns after the edge (VCE 1.37 V), the thinnest of any corner or crossing. The least BVEBO margin,
+0.119 V at slow_rcfast_cold, is Q4's during the sleep, as at the cold corners. The lowest current, 0.74 of
+plan at fast_rcslow_cold, lies within the spread of the corners themselves (0.70 at slow_cold).
 
 ## Not run yet
 

@@ -27,13 +27,15 @@ An RF wire is a PATH shape in the layout's top cell on one metal layer: Manhatta
 inside the metal that it lands on. Every other shape is a box or a polygon. The extractor subtracts all
 other metal of the layer from the path; what is left is the wire's body, which it cuts out of the copy
 given to the LVS deck, so the net falls into pieces. A body that touches two pieces becomes one resistor;
-one that touches more (a capacitor plate hanging on the wire, as CT does on the LA wire of lna24_s1) is
+one that touches more (a capacitor plate hanging on the wire) is
 divided at the contacts in proportion to the distance along the path. A body that touches one piece
 fails the run.
 
 The number of squares is the body's area over the square of the width, with 0.56 square for each bend.
 At the two ends of a wire the via arrays under the landing pad are followed down to Metal1, one array per
-level in parallel. Cuts of TopVia1 over a MIM plate belong to the capacitor and are not counted. A tap in
+level in parallel. A via larger than one cut counts as its area in cuts, the cut being the square of the
+kit's rule value (V1.a, Vn.a, TV1.a, TV2.a in the kit's sg13g2_tech_default.json): a Via1 bar of an HBT,
+0.19 x 2.7 um, counts as 14.2 cuts, 0.63 ohm, where it counted as one cut of 9 ohm before. Cuts of TopVia1 over a MIM plate belong to the capacitor and are not counted. A tap in
 the middle of a wire that lands on a via stack fails the run.
 
 Each piece of a net is a node. The piece that holds the port label, or else the one with most device
@@ -69,18 +71,31 @@ Runs of `make test` (tests/extract.test) and of `signoff run signoff/lna24.toml`
 | ext_spiral LA wire, TopMetal1, 35 um free, 4 um wide | 0.1575 ohm | 0.1575 ohm | tests/extract.test |
 | ext_hbt base wire, TopMetal1, 30 um, 2 um wide, with the 4 x 5 um base pad stack | 0.9514 ohm | 0.9514 ohm (0.27 ohm of wire, 4 x 9 ohm / 63 cuts, 2.2 ohm / 20 cuts) | tests/extract.test |
 | ext_hbt wiring C | 17.42 fF (own) | 17.25 fF (Magic, signoff's own extraction of this cell) | signoff pex |
-| lna24_s1 wiring C, T1 over its shield | 119.4 fF (53.7 fF KPEX, 65.7 fF spiral to shield) | at least half of Magic's 65.34 fF | signoff pex |
+| lna24_s1 wiring C, four spirals over their shields | 238.0 fF (120.2 fF KPEX, 117.8 fF spirals to shield) | at least half of Magic's, whose flat netlist holds 135.7 fF | signoff pex |
 | ext_spiral wiring C | 75.24 fF | | signoff pex |
 
-The RF wires of lna24_s1 from the same run:
+The RF wires of lna24_s1 from the same run, with the sizes of designs/lna24/sizing.json of that run
+(T1 inductor3 d 60 um, 4 turns; Lb, Le, Ld inductor2 d 150, 40, 200 um, one turn; all w 2 um). Wires on an
+inductor2 take its turn width, because its two feeds lie only s apart.
 
-| resistor | wire | ohm |
-|---|---|---|
-| RW1_1 | LA wire, Q1 collector pad to CT (with the collector pad stack) | 0.733 |
-| RW1_2 | LA wire, CT to the spiral's LA terminal | 0.088 |
-| RW2 | LC wire on TopMetal2, spiral centre tap to CX (with the TopVia2 array of the tab) | 0.341 |
-| RW3 | LB wire, spiral LB terminal to Q2's emitter pad (with the emitter stack) | 1.168 |
-| RW4 | Q2's base pad to CB (with the base pad stack) | 0.689 |
+| resistor | wire | length x width (um) | ohm |
+|---|---|---|---|
+| RW1 | NI: Lb's LA feed down to CIN's bottom plate (TopMetal2, with the stack to Metal5) | 31.7 x 2 | 0.830 |
+| RW2 | input: Lb's LB feed to Q1's base pad (TopMetal2, with the pad stack) | 76.6 x 2 | 1.653 |
+| RW3 | Q1's emitter pad down to Le's LA feed (TopMetal2, with the emitter stack) | 11.6 x 2 | 3.402 |
+| RW4 | Le's return: its LB feed onto the ground bar (TopMetal2, with the stack to Metal5) | 1.0 x 2 | 1.376 |
+| RW5 | T1's LA feed to Q1's collector pad (TopMetal1) | 21.3 x 4 | 0.761 |
+| RW6 | T1's centre tap to the tab on CX (TopMetal2) | 7.5 x 4 | 0.296 |
+| RW7 | T1's LB feed to Q2's emitter pad (TopMetal1, with the emitter stack) | 19.9 x 4 | 3.612 |
+| RW8 | Q2's collector pad to CC's top plate (TopMetal1) | 146.7 x 2.78 | 1.623 |
+| RW9 | Q2's base pad to CB's top plate (TopMetal1) | 2.5 x 4 | 0.693 |
+| RW10 | CC's tab to Ld's LA feed (TopMetal2) | 8.0 x 2 | 1.139 |
+| RW11 | Ld's LB feed to the VDD pad (TopMetal2) | 26.1 x 2 | 0.139 |
+
+The emitter wires carried most of their resistance in the via walk, because each Via1 bar of the HBT
+PCell, 2.7 um long, counted as one cut of 9 ohm; RW3 and RW7 read 2 to 3 ohm high. A bar now counts as its
+area in cuts (Method), about 0.6 ohm, and the square cuts of the pads count one each as before, so the
+hand values of tests/extract.test stand. The table above is from the floor plan before that change.
 
 ## What KPEX could not do
 
@@ -102,6 +117,7 @@ The RF wires of lna24_s1 from the same run:
 
 - Wire inductance is not extracted yet (signoff/pending, hoopgain:wire-inductance).
 - The capacitance of a net is lumped on one piece, not spread along its wires.
-- Only HBTs (npn13G2, L, V), MIM capacitors, spirals and taps are handled; MOS devices and resistors make
-  the extractor fail, and cells that hold them are extracted by signoff with Magic.
+- Only HBTs (npn13G2, L, V), MIM capacitors, rppd resistors, spirals and taps are handled; MOS devices and
+  other resistors make the extractor fail, and cells that hold them are extracted by signoff with Magic. An
+  rppd keeps the w, l and b that the kit's deck reads; its body is the kit model's.
 - A floating metal piece, such as fill, fails the run.

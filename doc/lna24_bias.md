@@ -23,8 +23,8 @@ schematic.
 | PX | out | stage 1's node X (T1's centre tap), precharged at wake and clamped to VB2 |
 | PS | out | stage 2's node S (Q4's emitter), precharged at wake and clamped to VB2 |
 
-The stage devices are planned as Q1 = Q3 = npn13G2l (Nx 4, le 2.5 um) and Q2 = Q4 = npn13G2 (Nx 2),
-at 1.15 mA each. The benches load the outputs with exactly these devices, stacked as in lna24 (Q1 under
+The stage devices are planned as Q1 = Q3 = npn13G2l (Nx 4, le 2.5 um), Q2 as the sizing record gives it
+(npn13G2l, Nx 4, le 1 um) and Q4 = npn13G2 (Nx 2), at 1.15 mA each. The benches load the outputs with exactly these devices, stacked as in lna24 (Q1 under
 Q2, Q3 under Q4, the upper collectors at VDD), with the planned coupling and bypass capacitors, stage 1's
 centre-tap capacitor CX (2 pF) on node X and stage 2's Cs (5 pF) on node S.
 
@@ -164,17 +164,20 @@ that the cell and its loads draw at tt, rounded down.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | 10 samples at tt |
 |---|---|---|---|---|---|---|---|
-| bias_idd (mA) | at most 5 | 2.502 | 2.606 | 1.746 | 3.378 | 2.233 | 1.971 to 2.859 |
-| bias_icell (mA) | at most 0.3 | 0.193 | 0.207 | 0.151 | 0.238 | 0.187 | 0.181 to 0.210 |
+| bias_idd (mA) | at most 5 | 2.506 | 2.608 | 1.748 | 3.389 | 2.237 | 2.180 to 3.105 |
+| bias_icell (mA) | at most 0.3 | 0.193 | 0.207 | 0.150 | 0.238 | 0.185 | 0.182 to 0.210 |
 | bias_isleep (uA) | at most 1 | 0.000076 | 0.00011 | 0.000075 | 0.00028 | 0.000076 | 0.000076 |
 | bias_lv_stress (V) | at most 1.32 | 0.801 | 0.774 | 0.856 | 0.748 | 0.847 | |
-| bias_vce_margin (V) | at least 0 | 0.147 | 0.110 | 0.124 | 0.119 | 0.146 | |
-| bias_vbc_max (V) | at most 0.1 | -0.306 | -0.239 | -0.228 | -0.382 | -0.351 | -0.330 to -0.282 |
-| bias_ic_q1 (of 1.15 mA) | at most 2.01 | 1.007 | 1.050 | 0.695 | 1.370 | 0.893 | 0.828 to 1.120 |
-| bias_ic_q3 (of 1.15 mA) | at most 2.01 | 1.006 | 1.049 | 0.695 | 1.369 | 0.893 | 0.732 to 1.300 |
-| bias_wake (ns) | at most 200 | 96.3 | 100.8 | 119.3 | 82.0 | 88.7 | |
-| bias_soa_wake (V) | at least 0 | 0.107 | 0.065 | 0.103 | 0.100 | 0.126 | |
-| bias_veb_margin (V) | at least 0 | 0.185 | 0.205 | 0.127 | 0.242 | 0.187 | |
+| bias_vce_margin (V) | at least 0 | 0.118 | 0.105 | 0.126 | 0.089 | 0.123 | |
+| bias_vbc_max (V) | at most 0.1 | -0.307 | -0.234 | -0.229 | -0.381 | -0.352 | -0.328 to -0.280 |
+| bias_ic_q1 (of 1.15 mA) | at most 2.01 | 1.011 | 1.052 | 0.697 | 1.379 | 0.896 | 0.831 to 1.125 |
+| bias_ic_q3 (of 1.15 mA) | at most 2.01 | 1.007 | 1.048 | 0.695 | 1.368 | 0.893 | 0.911 to 1.511 |
+| bias_wake (ns) | at most 200 | 96.3 | 100.7 | 119.5 | 82.1 | 88.9 | |
+| bias_soa_wake (V) | at least 0 | 0.104 | 0.069 | 0.108 | 0.087 | 0.110 | |
+| bias_veb_margin (V) | at least 0 | 0.185 | 0.207 | 0.126 | 0.242 | 0.187 | |
+
+The planned loads are those of the sizing record for stage 1 (Q1 npn13G2L Nx 4 le 2.5 um, Q2 npn13G2L Nx 4
+le 1 um, CX 947.5 fF) and of the architecture for stage 2; tests/size.test holds stage 1's to the record.
 
 Q2 and Q4 follow Q1 and Q3 within 0.4%, the difference being what the precharge followers still deliver. At
 slow_cold the stage currents fall to 0.70 of plan, while their transconductance is 0.90 of the tt value
@@ -186,10 +189,10 @@ sample. The corner crossings are in doc/corner_crossings.md.
 The wake bench runs 1 us awake and 2 us asleep after EN falls and reads every HBT of the cell and the
 four planned stage devices at every time point. bias_soa_wake is the least BVCEO minimum - VCE wherever a
 device carries more than 10 uA, and bias_veb_margin the least BVEBO minimum - VEB at any time. On the
-extracted netlist the least BVCEO margin is Q2's during the wake at four corners (VCE 1.29 to 1.34 V when
-its current passes 10 uA, 36 to 45 ns after the edge) and, at slow_cold and fast_cold, Q2's or Q3's
-just after EN falls. The least BVEBO margin is Q4's, 0.3 to 0.5 us into the sleep, when the clamp MCS
-holds S 0.76 to 0.87 V above VB2.
+extracted netlist the least BVCEO margin falls during the wake at every corner: on Q1 at tt, fast_hot and
+fast_cold (VCE 1.29 to 1.31 V, 38 to 64 ns after the edge) and on Q4 at the slow corners (VCE 1.29 to 1.33 V as its current passes 10 uA, 36 to 47 ns after
+the edge). The least BVEBO margin is Q4's, 0.3 to 0.5 us into the sleep, when the clamp MCS holds S 0.76 to
+0.87 V above VB2.
 
 The largest VBC during the wake is 2.5 to 2.9 mV (QR, 0.5 ns after the edge). After EN falls, MDD
 discharges D1 and MC takes QR's collector down with it while QR's base still follows F through RX, so
