@@ -25,22 +25,20 @@ $(KPEX): tools/kpex_venv.sh
 
 # Schematic netlists from xschem (simulation form, top level as a .subckt for signoff).
 netlists: $(CELLS:%=build/netlists/%.spice) $(PROBES:%=build/netlists/%.spice)
-build/netlists/%.spice: designs/lna24/xschem/%.sch designs/lna24/xschem/%.sym
+define netlist
 	@mkdir -p build/netlists build/xschem_home/.xschem
 	cd build/netlists && HOME=$(CURDIR)/build/xschem_home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlists $(CURDIR)/$< >/dev/null
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	sed -i -E '/ (inductor2|inductor3)( |$$)/s/ m=[^ ]*//' $@
-	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	@grep -q '^\.subckt $(basename $(notdir $@))' $@ || { echo "netlist of $(basename $(notdir $@)) has no .subckt line"; exit 1; }
+endef
+build/netlists/%.spice: designs/lna24/xschem/%.sch designs/lna24/xschem/%.sym
+	$(netlist)
 
 # stage 1 takes every size from the sizing record
 build/netlists/lna24_s1.spice: designs/lna24/xschem/lna24_s1.sch designs/lna24/xschem/lna24_s1.sym designs/lna24/sizing.json hoopgain/lib/size.tcl
-	@mkdir -p build/netlists build/xschem_home/.xschem
-	cd build/netlists && HOME=$(CURDIR)/build/xschem_home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
-	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlists $(CURDIR)/$< >/dev/null
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
-	sed -i -E '/ (inductor2|inductor3)( |$$)/s/ m=[^ ]*//' $@
-	@grep -q '^\.subckt lna24_s1' $@ || { echo "netlist of lna24_s1 has no .subckt line"; exit 1; }
+	$(netlist)
 	tclsh hoopgain/bin/hoopgain size apply designs/lna24/sizing.json stage1 $@ $@
 
 build/netlists/%.spice: designs/probes/%.spice

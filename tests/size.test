@@ -72,15 +72,20 @@ test loads-follow {the bias cell's planned Q1, Q2 and CX are the record's} -body
 } -result {}
 
 # table
-test table-missing {a missing table fails} -body { ::hoopgain::size::table /nonexistent.tsv } -returnCodes error -match glob -result {device table missing*}
+test table-missing {a missing table fails} -body { ::hoopgain::size::table /nonexistent.tsv } -returnCodes error -match glob -result {table missing*}
 test table-short {a row with a field missing fails} -body {
     set f [open [file join $::root doc step1_devices.tsv]]; set lines [split [read $f] \n]; close $f
     set row [join [lrange [split [lindex $lines 2] \t] 0 end-1] \t]
     ::hoopgain::size::table [write short.tsv [join [list [lindex $lines 0] [lindex $lines 1] $row] \n]]
-} -returnCodes error -match glob -result {*fields, not*}
+} -returnCodes error -match glob -result {*short or long row*}
 test table-origin {a table that no sweep made fails} -body {
     ::hoopgain::size::table [write origin.tsv "variant\tnx\n"]
-} -returnCodes error -match glob -result {*hoopgain sweep made it}
+} -returnCodes error -match glob -result {*no generated header}
+test table-column {a table without an Rn column fails} -body {
+    set f [open [file join $::root doc step1_devices.tsv]]; set lines [split [string trim [read $f]] \n]; close $f
+    set trimmed [lmap line $lines { expr {[string index $line 0] eq "#" ? $line : [join [lrange [split $line \t] 0 end-4] \t]} }]
+    ::hoopgain::size::table [write column.tsv [join $trimmed \n]]
+} -returnCodes error -match glob -result {*has no column*}
 
 # ranking: two rows alike but for NFmin, in both orders
 proc row {variant nfmin} {

@@ -7,7 +7,6 @@ package require hoopgain::twoport
 # hoopgain::twoport::readwrdata returns them, or of {frequency value} pairs; frequencies in Hz.
 namespace eval ::hoopgain::rfbench {
     namespace export readpairs stability lowest minima refinement band at worst definitions assemble once
-    variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     # wrdata writes nine digits: 24 GHz reads back within 100 Hz
     variable tolerance 1e3
 }
@@ -16,12 +15,9 @@ proc ::hoopgain::rfbench::Fail {message} {
     return -level 2 -code error -errorcode {HOOPGAIN RFBENCH} $message
 }
 
-# decimal only, as hoopgain::twoport reads: nan, inf and 0x10 are no numbers
+# decimal only, by hoopgain::twoport's reading: nan, inf and 0x10 are no numbers
 proc ::hoopgain::rfbench::Finite {text what} {
-    variable number
-    if {![regexp $number $text] || [scan $text %g value] != 1 || abs($value) == Inf} {
-        Fail "$what is not a finite number: \"$text\""
-    }
+    if {[catch {::hoopgain::twoport::Real $text $what} value]} { Fail $value }
     return $value
 }
 

@@ -3,60 +3,17 @@ lappend auto_path [file join $root hoopgain]
 package require hoopgain::spice
 package require hoopgain::bias
 
+source [file join $root tools benches command.tcl]
+
 set usage "usage: lna24_bias.tcl op|wake \[--corner NAME --netlist PATH --folder DIR\]"
-set bench [lindex $argv 0]
-if {$bench ni {op wake}} { puts stderr $usage; exit 2 }
-set options [dict create --corner {} --netlist {} --folder {}]
-foreach {key value} [lrange $argv 1 end] {
-    if {![dict exists $options $key] || $value eq {}} { puts stderr $usage; exit 2 }
-    dict set options $key $value
-}
+lassign [arguments {op wake} {--corner --netlist --folder} $usage] bench options
+set prefix "lna24_bias $bench"
 set body [file join $root designs lna24 benches bias_loads.sp]
-
-proc fail {message} {
-    puts stderr "lna24_bias $::bench: $message"
-    exit 1
-}
-
-proc readfile {path} {
-    if {![file readable $path]} { fail "missing file $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc writefile {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
 
 # under signoff the header, netlist, folder and temperature come from the environment;
 # by hand they come from a corner of the specification
-if {[dict get $options --corner] eq {}} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
-        if {![info exists ::env($name)] || $::env($name) eq {}} { fail "$name is not set (give --corner, --netlist and --folder to run by hand)" }
-    }
-    set header [file normalize $::env(SIGNOFF_HEADER)]
-    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-    set folder $::env(SIGNOFF_DIR)
-    set temperature $::env(SIGNOFF_TEMP)
-    readfile $header
-} else {
-    foreach key {--netlist --folder} {
-        if {[dict get $options $key] eq {}} { puts stderr $usage; exit 2 }
-    }
-    set netlist [file normalize [dict get $options --netlist]]
-    set folder [dict get $options --folder]
-    if {[catch {::hoopgain::bias::header [dict get $options --corner]} text]} { fail $text }
-    regexp {\.temp (\S+)} $text -> temperature
-    file mkdir $folder
-    set header [file normalize [file join $folder corner.inc]]
-    writefile $header $text\n
-}
-if {![string is double -strict $temperature]} { fail "temperature is not a number: $temperature" }
-if {[catch {::hoopgain::spice::runfolder $folder} message]} { fail $message }
+set run [corner $options $usage]
+dict with run {}
 set bodytext [readfile $body]
 if {![regexp -line {^\.param ic_plan = (\S+)$} $bodytext -> plan]} { fail "$body gives no ic_plan" }
 set plan [::hoopgain::units::spice $plan]

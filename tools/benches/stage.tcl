@@ -7,16 +7,13 @@ package require hoopgain::network
 package require hoopgain::twoport
 package require hoopgain::rfbench
 
+source [file join $root tools benches command.tcl]
+
 set usage "usage: stage.tcl sp|noise --stage NAME \[--corner NAME --netlist PATH --folder DIR\]"
-set bench [lindex $argv 0]
-if {$bench ni {sp noise}} { puts stderr $usage; exit 2 }
-set options [dict create --stage {} --corner {} --netlist {} --folder {}]
-foreach {key value} [lrange $argv 1 end] {
-    if {![dict exists $options $key] || $value eq {}} { puts stderr $usage; exit 2 }
-    dict set options $key $value
-}
+lassign [arguments {sp noise} {--stage --corner --netlist --folder} $usage] bench options
 set stage [dict get $options --stage]
 if {$stage eq {}} { puts stderr $usage; exit 2 }
+set prefix "stage $bench $stage"
 set cell lna24_$stage
 set body [file join $root designs lna24 benches ${stage}_stage.sp]
 
@@ -26,48 +23,11 @@ set coarse 50e6
 set fine 2e6
 set band {23e9 24e9 25e9 21}
 
-proc fail {message} {
-    puts stderr "stage $::bench $::stage: $message"
-    exit 1
-}
-
-proc readfile {path} {
-    if {![file readable $path]} { fail "missing file $path" }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc writefile {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# under signoff the header, netlist and folder come from the environment, and the
-# header includes spice.include; by hand they come from a corner of the specification, and the
-# header gets the project's spice.include, models/spirals.lib
-if {[dict get $options --corner] eq {}} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)] || $::env($name) eq {}} { fail "$name is not set (give --corner, --netlist and --folder to run by hand)" }
-    }
-    set header [file normalize $::env(SIGNOFF_HEADER)]
-    set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-    set folder $::env(SIGNOFF_DIR)
-} else {
-    foreach key {--netlist --folder} {
-        if {[dict get $options $key] eq {}} { puts stderr $usage; exit 2 }
-    }
-    set netlist [file normalize [dict get $options --netlist]]
-    set folder [dict get $options --folder]
-    if {[catch {::hoopgain::bias::header [dict get $options --corner]} text]} { fail $text }
-    file mkdir $folder
-    set header [file normalize [file join $folder corner.inc]]
-    writefile $header "$text\n.include [file join $root models spirals.lib]\n"
-}
-if {[catch {::hoopgain::spice::runfolder $folder} message]} { fail $message }
-set folder [file normalize $folder]
+# under signoff the header, netlist and folder come from the environment, and the header includes
+# spice.include; by hand they come from a corner of the specification, and the header gets the
+# project's spice.include, models/spirals.lib
+set run [corner $options $usage ".include [file join $root models spirals.lib]\n"]
+dict with run {}
 set netlisttext [readfile $netlist]
 
 # the deck takes as given every subcircuit of the netlist and of the files that the header includes
