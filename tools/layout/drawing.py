@@ -141,3 +141,12 @@ def size(sizes, instance, key):
     if instance not in sizes or key not in sizes[instance]:
         fail(f'the schematic gives no {key} for {instance}')
     return sizes[instance][key]
+
+
+# a schematic size in um, and a length as the kit's PCells take it ('2.5u')
+def size_um(sizes, instance, key):
+    return size(sizes, instance, key) * 1e6
+
+
+def pcell_length(value):
+    return f'{round(value, 4):g}u'

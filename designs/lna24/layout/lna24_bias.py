@@ -7,7 +7,7 @@ import pya
 # the drawing helpers in tools/layout, found from this script or from the project root
 here = os.path.dirname(os.path.abspath(globals().get('__file__', '')))
 sys.path[:0] = [os.path.join(here, '..', '..', '..', 'tools', 'layout'), os.path.join(os.getcwd(), 'tools', 'layout')]
-from drawing import Drawing, fail, schematic_sizes, size, snap
+from drawing import Drawing, fail, schematic_sizes, size, snap, pcell_length, size_um
 
 netlist = globals().get('netlist', 'build/netlists/lna24_bias.spice')
 out = globals().get('out', 'build/gds/lna24_bias.gds')
@@ -77,11 +77,10 @@ CAP_GAP = 2.0        # between the caps
 
 
 def um(instance, key):
-    return size(sizes, instance, key) * 1e6
+    return size_um(sizes, instance, key)
 
 
-def text(value):
-    return f'{round(value, 4):g}u'
+text = pcell_length
 
 
 def single(instance):

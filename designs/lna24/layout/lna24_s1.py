@@ -7,7 +7,7 @@ import pya
 # the drawing helpers in tools/layout, found from this script or from the project root
 here = os.path.dirname(os.path.abspath(globals().get('__file__', '')))
 sys.path[:0] = [os.path.join(here, '..', '..', '..', 'tools', 'layout'), os.path.join(os.getcwd(), 'tools', 'layout')]
-from drawing import GRID, PIN, Drawing, fail, schematic_sizes, size, snap
+from drawing import GRID, PIN, Drawing, fail, schematic_sizes, size, snap, pcell_length, size_um
 
 # every size comes from the netlisted schematic, which took it from the sizing record
 netlist = globals().get('netlist', 'build/netlists/lna24_s1.spice')
@@ -46,11 +46,10 @@ drawing = Drawing('lna24_s1')
 
 
 def um(instance, key):
-    return size(sizes, instance, key) * 1e6
+    return size_um(sizes, instance, key)
 
 
-def text(value):
-    return f'{round(value, 4):g}u'
+text = pcell_length
 
 
 def single(instance):
