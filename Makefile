@@ -13,7 +13,7 @@ KPEX := build/venv/kpex/bin/kpex
 # T1 lies over a Metal1 shield or over the bare substrate (hoopgain spiral ground)
 T1_GROUND := shield
 
-.PHONY: all lna netlists layouts extract kpex legal-spirals devices step1-table benchmark bench-s1 shield-check crossings test deps lock clean
+.PHONY: all lna netlists layouts extract kpex wiring resize legal-spirals devices step1-table benchmark bench-s1 shield-check crossings test deps lock clean
 all: lna
 
 deps:
@@ -23,23 +23,38 @@ kpex: $(KPEX)
 $(KPEX): tools/kpex_venv.sh
 	bash tools/kpex_venv.sh build/venv/kpex
 
-# Schematic netlists from xschem (simulation form, top level as a .subckt for signoff).
+# Schematic netlists from xschem (simulation form, top level as a .subckt for signoff); stage 1 and the
+# bias cell take their sizes from the sizing record
 netlists: $(CELLS:%=build/netlists/%.spice) $(PROBES:%=build/netlists/%.spice)
 define netlist
-	@mkdir -p build/netlists build/xschem_home/.xschem
-	cd build/netlists && HOME=$(CURDIR)/build/xschem_home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
-	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlists $(CURDIR)/$< >/dev/null
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
-	sed -i -E '/ (inductor2|inductor3)( |$$)/s/ m=[^ ]*//' $@
-	@grep -q '^\.subckt $(basename $(notdir $@))' $@ || { echo "netlist of $(basename $(notdir $@)) has no .subckt line"; exit 1; }
+	@mkdir -p build/netlists
+	tclsh hoopgain/bin/hoopgain netlist $< build/netlists >/dev/null
 endef
-build/netlists/%.spice: designs/lna24/xschem/%.sch designs/lna24/xschem/%.sym
+build/netlists/%.spice: designs/lna24/xschem/%.sch designs/lna24/xschem/%.sym hoopgain/lib/spice.tcl
 	$(netlist)
 
-# stage 1 takes every size from the sizing record
 build/netlists/lna24_s1.spice: designs/lna24/xschem/lna24_s1.sch designs/lna24/xschem/lna24_s1.sym designs/lna24/sizing.json hoopgain/lib/size.tcl
 	$(netlist)
 	tclsh hoopgain/bin/hoopgain size apply designs/lna24/sizing.json stage1 $@ $@
+build/netlists/lna24_bias.spice: designs/lna24/xschem/lna24_bias.sch designs/lna24/xschem/lna24_bias.sym designs/lna24/sizing.json hoopgain/lib/size.tcl
+	$(netlist)
+	tclsh hoopgain/bin/hoopgain size apply designs/lna24/sizing.json bias $@ $@
+
+# the record made again from the committed inputs, which tests/size.test holds to the committed one
+build/size/sizing.json: designs/lna24/design.tcl designs/lna24/xschem/lna24_s1.sch designs/lna24/xschem/lna24_bias.sch \
+		designs/lna24/benches/s1_stage.sp designs/lna24/wiring/lna24_s1.tsv doc/step1_devices.tsv models/spiral_cards.tsv \
+		models/spirals.lib hoopgain/lib/size.tcl hoopgain/lib/wiring.tcl tools/benches/stage.tcl
+	@mkdir -p build/size
+	tclsh hoopgain/bin/hoopgain size lna24 -record $@.part -folder build/size/run
+	mv $@.part $@
+
+# the wire table of stage 1 from the own extraction of its committed layout (committed, generated)
+wiring: build/extracted/lna24_s1.spice
+	tclsh hoopgain/bin/hoopgain wiring lna24_s1
+
+# size, layout, extraction and wire table again until the record holds still (at most four passes)
+resize:
+	tclsh tools/resize.tcl 4
 
 build/netlists/%.spice: designs/probes/%.spice
 	@mkdir -p build/netlists
@@ -108,7 +123,7 @@ build/benches/s1/deck.sp: designs/lna24/benches/s1_bench.sp build/netlists/lna24
 lna: deps netlists layouts extract
 	signoff run signoff/lna24.toml
 
-test: deps netlists layouts kpex extract models/spirals.lib bench-s1
+test: deps netlists layouts kpex extract models/spirals.lib bench-s1 build/size/sizing.json
 	tclsh tests/all.tcl
 
 # Copies the locked specification; CI never calls this.

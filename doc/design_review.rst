@@ -213,8 +213,8 @@ entry reads 'open' and names the step that will.
        least-squares fit; a misfit above 2e-4 of F fails the point; ngspice's Rn referred to 290 K like
        NFmin. NFmin, Gamma_opt and NF at le/2 unchanged.
      - tests/sweep.test: nfmin-1 and rn-1 hold the fitted Rn within 2% of ngspice's sp Rn at 290 K (90.70
-       and 22.19 ohm on both sides), fit-1 to fit-10 (misfit just under and past 2e-4, the search's source
-       failing the fit, garbled samples); tests/step1_rows.test rows-1 to rows-3 hold Rn within 2%; the
+       and 22.19 ohm on both sides), fit-1 to fit-10 (misfit just under and past 2e-4, the source network's misfit under 2e-5
+       of F, garbled samples); tests/step1_rows.test rows-1 to rows-3 hold Rn within 2%; the
        table's run (doc/step1_devices.md): 558 of 560 points within 0.5% of ngspice
    * - R28
      - At the EN edge MP3 charged D1 before QR conducted, and QC carried 11 to 42 uA at VCE 1.40 to 1.82 V,
@@ -236,6 +236,74 @@ entry reads 'open' and names the step that will.
      - `make -j 5 devices step1-table` on a fresh copy with an empty HOME: 52 cells pass DRC, LVS and
        extraction, 560 points and 0 failed in 6 min 3 s, the table equal to the earlier one in every
        column but rn_ohm; tests/sweep.test cells-1 to cells-4; tests/step1_rows.test table-4 to table-8
+   * - R31
+     - `size` decided at tt alone: the sized stage 1 passed its S21 target at tt (11.48 dB on the own
+       extraction) and missed it at slow_hot (9.85 dB against 10), with NF 2.73 dB at tt and 3.54 dB at
+       slow_hot.
+     - high
+     - Every decision is judged at its worst corner (hoopgain::size::best over hoopgain::size::worst). The
+       searches run at the screen corner slow_hot and the last input match at slow_hot and fast_cold; the
+       current, the feed and the final choice run at every corner, and the record keeps each decision's
+       figures at each corner with the corner that bound each figure, and says whether the screen corners
+       bound the rows (screen_bounds).
+     - tests/size.test best-worst-corner (a trial quieter at tt but noisier at slow_hot is not chosen, in
+       both orders), worst-order, record-corners, screen-bounds; rows s1_* at the five corners on the own
+       extraction in `signoff run`
+   * - R32
+     - The stage current and the base feed were inputs: at slow_hot Q1 took 37.6% of the output noise,
+       Lb's loss 15.0%, Q2 16.5% and RB1B 6.7%, and 1.5 times Ic1 gave 1.45 dB more S21.
+     - high
+     - Stage current and base feed are decisions within a supply budget that the intent writes (5 mA at
+       fast_hot with 3 sigma of mismatch, sigma 15.1%, stage 2 at 1.22 times stage 1's current); the bias
+       cell follows the record (RE for the current, RB1B, RB3B and the beta helper RX for the feed), and
+       bias_loads.sp's ic_plan and planned Q2 are the record's.
+     - tests/size.test budget-inside, budget-past (3.441 and 3.442 mA with 3 sigma), budget-garbled,
+       current-budget, current-one, loads-follow; every bias row in `signoff run`
+   * - R33
+     - The stage's topology was typed twice, in the schematic and in size.tcl's node lists; the model
+       lacked the bias cell and predicted K min 11.0 against 6.55 simulated.
+     - medium
+     - The model is the netlisted schematics of lna24_s1 and lna24_bias with the trial's values written by
+       `size apply`, the wire table placed on the stage, inside the stage bench's own body with each
+       spiral's shield capacitance; size.tcl holds no node list. The record's predictions come from the
+       stage bench itself run on that model.
+     - tests/size.test model-rename (a node renamed in the netlisted schematic reaches the model),
+       model-wire, model-wrong-net, predict (every figure at the five corners on the own extraction)
+   * - R34
+     - The record was sized with the previous floor plan's wiring, and the final layout's wiring never
+       came back to it.
+     - medium
+     - The wire table designs/lna24/wiring/lna24_s1.tsv is generated from the own extraction of the
+       committed layout (`make wiring`, hoopgain::wiring) and read by `size`; `make resize` runs passes of
+       size, layout, extraction and table until the record holds still.
+     - tests/wiring.test committed (the committed table against the own extraction within 2% a net), the
+       table's own tests; the `make resize` run in doc/lna24_s1.md
+   * - R35
+     - No row judged the abs(Zx) peak at Q2's emitter that T1 is sized for, and m_sign, which moves T1 to the
+       0.522 nH spiral, was held only by s1_s21_24g, which fails at slow_hot without the fault.
+     - medium
+     - Own row s1_zx_peak_ghz (19.2-28.8 GHz) on the zx form of the stage bench (bench s1_zx), with Q1 in
+       place and Q2 replaced at RF by a source of its emitter current and its cbe + cbex; a second fault
+       entry m_sign_zx must fail it, and the S21 entry stays.
+     - signoff sim s1_zx: 19.618-20.067 GHz on the own extraction and 20.304-20.860 GHz on the schematic at
+       the five corners; under m_sign 48.869-51.323 GHz on its own extraction (bench by hand on a patched
+       copy); tests/stage_bench.test ``stage-zx-*``; tests/rfbench.test ``rfbench-peak-*``,
+       ``rfbench-drift-*``, ``rfbench-oppoint-*``, ``rfbench-replace-*``; the hand check stage-zx-hand is a
+       listed miss (root 25.56 GHz against 20.54 GHz, doc/lna24_s1.md)
+   * - R38
+     - `size` at five corners is at least five times its one-corner time, and CI runs it three times.
+     - medium
+     - Runs at two jobs in parallel, searches at the screen corners, a shorter input and output grid, and
+       the regenerate test reads the record that the build made (make build/size/sizing.json) instead of
+       running `size` again.
+     - the time of `size` at two jobs in doc/lna24_s1.md; tests/size.test regenerate
+   * - R39
+     - The wiring loop can cycle between two legal spirals, so `make resize` would never end.
+     - medium
+     - At most four passes; a record seen before ends the loop with the best of the cycle kept with its own
+       table, and past the bound the loop fails and prints the passes (hoopgain::size::settle).
+     - tests/size.test settle-done, settle-cycle (two records that alternate), settle-more, settle-bound,
+       settle-none
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -266,3 +334,33 @@ Cases from the second review of the plan
        refinement at every K and mu minimum, p1db stepped through compression (R17).
      - open: no sign-off bench exists yet (signoff/pending, hoopgain:step4-benches); tests/s1_stability.test
        already runs 1,181 points at 50 MHz on stage 1
+
+Cases found while building
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - search source
+     - The step-1 search stood a 1 F capacitor or a 1e-18 H inductor in for a short in its source
+       network, which left ngspice's ac matrix badly conditioned, and took Zopt from its last grid, whose
+       step leaves Zopt several percent off where abs(Gamma_opt) is above 0.9. Zopt lay more than 1% from
+       ngspice's sp-noise optimum on 83 of 560 rows (4.0% at most) and NF at le/2 was off by up to 0.035
+       dB, while `hoopgain size` ranks Q1 by these columns.
+     - medium
+     - One source network for every .noise pass, an inductor against a capacitor, neither below 50 ohm of
+       reactance. Gamma_opt and Zopt come from the four-parameter fit around the search's best point, and
+       NFmin is NF simulated at the fitted Zopt, which must lie within 2e-4 of F of the fit's Fmin and not
+       above the search's least NF by more; ngspice's SOpt is kept in the table as zopt_sp.
+     - `make -j 4 devices step1-table` with no build folder and an empty HOME: 560 points, 0 failed, Zopt
+       within 0.09% of SOpt at every point (0.4% after the table's rounding), the top five of the Q1
+       ranking unchanged (doc/step1_devices.md); tests/sweep.test source-1 to source-4, search-1 to
+       search-3 (within 1e-5 of SOpt, one at abs(Gamma_opt) 0.956), half-1, optimum-1 to optimum-4;
+       tests/step1_rows.test zopt-1 to zopt-3, compare-8, rows-1 to rows-3 (Zopt within 1%, NF at le/2
+       within 0.005 dB)

@@ -8,3 +8,4 @@ package ifneeded hoopgain::spiral 0.1 [list source [file join $dir lib spiral.tc
 package ifneeded hoopgain::bias 0.1 [list source [file join $dir lib bias.tcl]]
 package ifneeded hoopgain::size 0.1 [list source [file join $dir lib size.tcl]]
 package ifneeded hoopgain::rfbench 0.1 [list source [file join $dir lib rfbench.tcl]]
+package ifneeded hoopgain::wiring 0.1 [list source [file join $dir lib wiring.tcl]]

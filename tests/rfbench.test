@@ -200,6 +200,111 @@ test rfbench-lowest-garbled {a stability row of two numbers fails} -body {
     lowest {{10e9 0.9 1.3} {20e9 1.2}}
 } -returnCodes error -match glob -result {not a {frequency K mu} row*}
 
+# the |Zx| peak: two resonances of unequal height on a 50 MHz grid over 5-60 GHz
+proc resonance {f centre height width} { expr {$height / (1.0 + (($f - $centre) / $width) ** 2)} }
+proc twopeaks {first second} {
+    lmap i [lsearch -all [lrepeat 1101 x] x] {
+        set f [expr {5e9 + $i * 50e6}]
+        list $f [expr {[resonance $f 20.5e9 $first 2e9] + [resonance $f 42e9 $second 3e9] + 1.0}]
+    }
+}
+
+test rfbench-peak-orders {the larger of two unequal peaks, in both orders} -body {
+    lmap sweep [list [twopeaks 200.0 150.0] [twopeaks 150.0 200.0]] {
+        lassign [peak $sweep] f value
+        format "%.2f GHz %.1f" [expr {$f / 1e9}] $value
+    }
+} -result {{20.50 GHz 203.9} {42.00 GHz 202.3}}
+
+test rfbench-peak-low-end {a largest value at the first point of the sweep fails} -body {
+    peak {{5e9 3.0} {5.05e9 2.0} {5.1e9 2.5} {5.15e9 1.0}}
+} -returnCodes error -match glob -result {the largest value lies at the end of the sweep, 5e9 Hz*}
+
+test rfbench-peak-high-end {a largest value at the last point of the sweep fails} -body {
+    peak {{5e9 1.0} {5.05e9 2.0} {5.1e9 1.5} {5.15e9 2.1}}
+} -returnCodes error -match glob -result {the largest value lies at the end of the sweep, 5.15e9 Hz*}
+
+test rfbench-peak-inside {a largest value one point inside either end passes} -body {
+    list [peak {{5e9 2.9} {5.05e9 3.0} {5.1e9 2.0} {5.15e9 1.0}}] [peak {{5e9 1.0} {5.05e9 2.0} {5.1e9 2.2} {5.15e9 2.1}}]
+} -result {{5.05e9 3.0} {5.1e9 2.2}}
+
+test rfbench-peak-flat {of equal largest values the first counts} -body {
+    peak {{1 1.0} {2 4.0} {3 4.0} {4 1.0}}
+} -result {2 4.0}
+
+test rfbench-peak-short {two points hold no peak} -body {
+    peak {{1 1.0} {2 4.0}}
+} -returnCodes error -result {a peak needs three points or more, not 2}
+
+test rfbench-peak-nan {a nan value fails} -body {
+    peak {{1 1.0} {2 nan} {3 1.0}}
+} -returnCodes error -match glob -result {value at 2* is not a finite number: "nan"}
+
+test rfbench-peak-refinement {the refinement around a peak on the grid: two grid steps either side at 1 MHz} -body {
+    refinement [list [lindex [peak [twopeaks 200.0 150.0]] 0]] 5e9 60e9 50e6 1e6
+} -result {{20400000000.0 20600000000.0 201}}
+
+test rfbench-drift-limit {Q1's current may move by 1%: 0.99% either way passes, 1.01% fails} -body {
+    list [format %.4f [drift 1.0e-3 1.0099e-3 0.01]] [format %.4f [drift 1.0e-3 0.9901e-3 0.01]] \
+        [catch {drift 1.0e-3 1.0101e-3 0.01}] [catch {drift 1.0e-3 0.9899e-3 0.01}]
+} -result {0.0099 -0.0099 1 1}
+
+test rfbench-drift-garbled {a value that is no number fails} -body {
+    drift 1e-3 nan 0.01
+} -returnCodes error -match glob -result {after is not a finite number*}
+
+# operating points as ngspice's `write` leaves them in ASCII
+proc rawfile {name variables values} {
+    set text "Title: * probe\nPlotname: Operating Point\nFlags: real\nNo. Variables: [llength $variables]\nNo. Points: 1\nVariables:\n"
+    set i 0
+    foreach variable $variables { append text "\t$i\t$variable\tnotype\n"; incr i }
+    append text "Values:\n 0\t[join $values "\n\t"]\n"
+    write $name $text
+}
+
+test rfbench-oppoint {an operating point reads back by name} -body {
+    oppoint [rawfile op.raw {v(supply) xq2_cbe i(hold)} {2.5 2.0356e-14 2.3e-07}] {xq2_cbe i(hold)}
+} -result {xq2_cbe 2.0356e-14 i(hold) 2.3e-7}
+
+test rfbench-oppoint-missing {a missing rawfile fails} -body {
+    oppoint [file join $::work none.raw] {xq2_cbe}
+} -returnCodes error -match glob -result {rawfile missing:*}
+
+test rfbench-oppoint-nan {a rawfile with nan fails} -body {
+    oppoint [rawfile nan.raw {v(supply) xq2_cbe} {2.5 nan}] {xq2_cbe}
+} -returnCodes error -match glob -result {*unparsed value line:*nan}
+
+test rfbench-oppoint-truncated {a rawfile cut short fails} -body {
+    oppoint [write cut.raw "Title: * probe\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(supply)\tvoltage\n\t1\txq2_cbe\tnotype\nValues:\n 0\t2.5\n"] {xq2_cbe}
+} -returnCodes error -match glob -result {*2 variables announced, 2 named and 1 values}
+
+test rfbench-oppoint-garbled {a rawfile of text fails} -body {
+    oppoint [write text.raw "no rawfile here\n"] {xq2_cbe}
+} -returnCodes error -match glob -result {*is not an ASCII rawfile}
+
+test rfbench-oppoint-name {a value that the rawfile lacks fails} -body {
+    oppoint [rawfile short.raw {v(supply) xq2_cbe} {2.5 2e-14}] {xq2_cbe xq2_cbex}
+} -returnCodes error -result {short.raw holds no xq2_cbex}
+
+# the copy of a cell with one instance replaced
+set ::cells ".subckt other A B\nXQ2 A B 0 0 npn13G2l Nx=1\n.ends\n.SUBCKT stage C E B\nXQ1 C B 0 0 npn13G2l Nx=4\nXQ2 C B\n+ E 0 npn13G2l\n+ Nx=4\nR1 E 0 1k\n.ends\n"
+
+test rfbench-replace {the instance and its continuation lines go, the other cell keeps its own} -body {
+    replace $::cells stage xq2 {{IQ2 c e dc 1m} {CQ2 e b 20f}}
+} -result ".subckt other A B\nXQ2 A B 0 0 npn13G2l Nx=1\n.ends\n.SUBCKT stage C E B\nXQ1 C B 0 0 npn13G2l Nx=4\nIQ2 c e dc 1m\nCQ2 e b 20f\nR1 E 0 1k\n.ends\n"
+
+test rfbench-replace-missing {a cell without the instance fails} -body {
+    replace $::cells stage xq3 {}
+} -returnCodes error -result {stage holds no xq3}
+
+test rfbench-replace-no-cell {a netlist without the cell fails} -body {
+    replace $::cells lna24_s1 xq2 {}
+} -returnCodes error -result {the netlist defines lna24_s1 nowhere}
+
+test rfbench-replace-twice {an instance named twice in the cell fails} -body {
+    replace ".subckt stage A\nXQ2 A 0 x\nxq2 A 0 y\n.ends\n" stage xq2 {}
+} -returnCodes error -result {stage holds xq2 2 times}
+
 # the deck's assembly
 set ::given [write given.spice ".subckt dut A B\nR1 A B 1k\n.ends\n.subckt part A\nR1 A 0 1k\n.ends\n"]
 write cell.spice ".subckt helper A\nR1 A 0 2k\n.ends helper\n"

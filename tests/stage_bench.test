@@ -1,4 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
+package require hoopgain::spiral
+package require hoopgain::network
+package require hoopgain::rfbench
 
 set ::bench [file join $::root tools benches stage.tcl]
 set ::work [file join $::root build tests stage_bench]
@@ -38,9 +41,18 @@ proc rows {frequency} {
     return $found
 }
 
+proc readtext {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 file delete -force $::work
+set ::before [readtext $::netlist]
 lassign [runbench sp $::netlist sp] ::sprc ::sp
 lassign [runbench noise $::netlist noise] ::noiserc ::noise
+lassign [runbench zx $::netlist zx] ::zxrc ::zx
 
 test stage-sp-runs {the sp bench runs at tt} -body { set ::sprc } -result 0
 
@@ -115,6 +127,97 @@ test stage-nf-sp-noise {nf_db against ngspice's sp noise figure referred from 30
     if {$difference > 0.1} { return "sp noise [format %.4f $referred] dB, bench [figure $::noise nf_db] dB" }
     return ok
 } -result ok
+
+test stage-zx-runs {the zx bench runs at tt} -body { set ::zxrc } -result 0
+
+test stage-zx-figures {the zx bench prints its figure once, as a number, with Cp1, Cp2 and the largest |Zx|} -body {
+    list [dict keys [::hoopgain::spice::figures $::zx zx_peak_ghz]] \
+        [regexp -line {^Cp1 [0-9.]+ fF \(.*\), Cp2 [0-9.]+ fF \(.*\), largest \|Zx\| [0-9.]+ ohm$} $::zx] \
+        [regexp -line {^XQ2 replaced by IQ2 [0-9.]+ mA .* and CQ2 [0-9.]+ fF \(cbe \+ cbex\)$} $::zx]
+} -result {zx_peak_ghz 1 1}
+
+test stage-zx-copy {Q2 is replaced in the run folder's copy only; the judged netlist is untouched} -body {
+    set copy [::hoopgain::spice::subckts [file join $::work zx zx_cell.spice]]
+    set lines [::hoopgain::spice::lines [file join $::work zx zx_cell.spice]]
+    list [expr {[readtext $::netlist] eq $::before}] \
+        [llength [lsearch -all -index 0 [dict get $copy lna24_s1 instances] xq2]] \
+        [llength [lsearch -all -regexp $lines {^iq2 c2 xe dc [0-9.e-]+$}]] [llength [lsearch -all -regexp $lines {^cq2 xe b2 [0-9.e-]+$}]]
+} -result {1 0 1 1}
+
+# second reading of the peak from the bench's own sweep files
+test stage-zx-peak {zx_peak_ghz is the largest |Zx| of the refined sweep, inside the grid, at a step of 10 MHz or less} -body {
+    set grid [::hoopgain::rfbench::readpairs [file join $::work zx zx_grid.dat]]
+    set fine [::hoopgain::rfbench::readpairs [file join $::work zx zx_refine.dat]]
+    set best [lindex $fine 0]
+    foreach pair $fine { if {[lindex $pair 1] > [lindex $best 1]} { set best $pair } }
+    set gridbest [lindex $grid 0]
+    foreach pair $grid { if {[lindex $pair 1] > [lindex $gridbest 1]} { set gridbest $pair } }
+    set step [expr {[lindex $fine 1 0] - [lindex $fine 0 0]}]
+    list [expr {abs([lindex $best 0] / 1e9 - [figure $::zx zx_peak_ghz]) < 1e-5}] \
+        [expr {[lindex $gridbest 0] > [lindex $grid 0 0] && [lindex $gridbest 0] < [lindex $grid end 0]}] \
+        [expr {[lindex $gridbest 0] >= [lindex $fine 0 0] && [lindex $gridbest 0] <= [lindex $fine end 0]}] \
+        [expr {$step > 0 && $step <= 10e6}] [expr {[lindex $best 1] >= [lindex $gridbest 1]}]
+} -result {1 1 1 1 1}
+
+# T1's card, and Cp1 and Cp2 by hand: the op capacitances of Q1's collector and Q2's base-emitter
+# junction from the bench's rawfile, and half of T1's shield capacitance at each end; the
+# schematic netlist has no wiring
+proc t1card {netlist} {
+    set cards [dict get [::hoopgain::spiral::readcards [file join $::root models spiral_cards.tsv]] cards]
+    set t1 [lsearch -inline -index 2 [dict get [::hoopgain::spice::subckts $netlist] lna24_s1 instances] inductor3]
+    set sizes [lmap key {w s d} { expr {[::hoopgain::units::spice [dict get [lindex $t1 3] $key]] * 1e6} }]
+    ::hoopgain::spiral::lookup $cards inductor3 {*}$sizes [dict get [lindex $t1 3] nr_r]
+}
+
+proc handcp {} {
+    set op [::hoopgain::rfbench::oppoint [file join $::work zx zx_op.raw] {xq1_cbc xq1_cbcx xq1_cbep xq1_cbcp xq2_cbe xq2_cbex}]
+    set half [expr {[dict get [t1card $::netlist] c_shield] / 2}]
+    dict with op {
+        list [expr {$xq1_cbc + $xq1_cbcx + $xq1_cbep + $xq1_cbcp + $half}] [expr {$xq2_cbe + $xq2_cbex + $half}]
+    }
+}
+
+test stage-zx-cp {the printed Cp1 and Cp2 equal the hand sums within 0.001 fF} -body {
+    regexp -line {^Cp1 ([0-9.]+) fF .*, Cp2 ([0-9.]+) fF } $::zx -> cp1 cp2
+    lassign [handcp] hand1 hand2
+    list [expr {abs($cp1 - 1e15 * $hand1) < 1e-3}] [expr {abs($cp2 - 1e15 * $hand2) < 1e-3}]
+} -result {1 1}
+
+test stage-zx-hand {equation 3.5's low root with T1's card and the hand Cp1 and Cp2 meets the bench's peak within 5%} -body {
+    set card [t1card $::netlist]
+    lassign [handcp] cp1 cp2
+    set low [lindex [::hoopgain::network::resonances [dict get $card l1] [dict get $card l2] [dict get $card k] $cp1 $cp2] 0]
+    set peak [expr {[figure $::zx zx_peak_ghz] * 1e9}]
+    set off [expr {$low / $peak - 1}]
+    if {abs($off) > 0.05} {
+        return [format "root %.3f GHz, bench %.3f GHz, %+.1f%%" [expr {$low / 1e9}] [expr {$peak / 1e9}] [expr {100 * $off}]]
+    }
+    return ok
+} -result ok
+
+test stage-zx-no-q2 {a stage without XQ2 fails the zx bench} -body {
+    set path [file join $::work noq2.spice]
+    set f [open $path w]
+    puts -nonewline $f [regsub -line -all {^XQ2 .*$} $::before {}]
+    close $f
+    lassign [runbench zx $path noq2] rc out
+    list $rc [string match {*lna24_s1 holds no XQ2*} $out]
+} -result {1 1}
+
+test stage-zx-missing-netlist {a missing netlist fails the zx bench} -body {
+    lindex [runbench zx /nonexistent/lna24_s1.spice missing_zx] 0
+} -result 1
+
+# the own extraction carries the shield capacitance and the wiring in the cell
+test stage-zx-own {on the own extraction Cp1 and Cp2 count the cell's own capacitors} -body {
+    set extracted [file join $::root build extracted lna24_s1.spice]
+    if {![file exists $extracted]} { error "$extracted missing (make extract)" }
+    lassign [runbench zx $extracted zx_own] rc out
+    set half [expr {1e15 * [dict get [t1card $::netlist] c_shield] / 2}]
+    regexp -line {capacitors ([0-9.]+) fF\), Cp2 .*capacitors ([0-9.]+) fF\)} $out -> wiring1 wiring2
+    list $rc [regexp -line {^spiral capacitance to the shield: held by the own extraction$} $out] \
+        [expr {$wiring1 > $half}] [expr {$wiring2 > $half}] [dict keys [::hoopgain::spice::figures $out zx_peak_ghz]]
+} -result {0 1 1 1 zx_peak_ghz}
 
 test stage-missing-netlist {a missing netlist fails both benches} -body {
     list [lindex [runbench sp /nonexistent/lna24_s1.spice missing_sp] 0] [lindex [runbench noise /nonexistent/lna24_s1.spice missing_noise] 0]

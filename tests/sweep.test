@@ -130,21 +130,18 @@ test fit-3 {a misfit just under and just past the limit of 2e-4} -body {
     list [expr {$inside < 2e-4 && $inside > 1.9e-4}] \
         [catch {::hoopgain::sweep::noise_fit [perturbed $exact 24 $over]} message] $message
 } -result {1 1 {noise fit: misfit of 0.000202 of F, above 2e-4}}
-test fit-4 {npn13G2 Nx 2 at 1.6 mA over the fit grid: the search's short source fails the fit, the balanced one passes} -body {
+test fit-4 {npn13G2 Nx 2 at 1.6 mA over the fit grid: the source network leaves a misfit under 2e-5 of F} -body {
     set grid [::hoopgain::sweep::read_grid $::gridfile]
     set point [dict create variant npn13G2 nx 2 le 0.9 ic_ma 1.6 wrap bare cell dev_npn13G2_nx2]
     set folder [file join $::runs forms]
     ::hoopgain::spice::runfolder $folder
     set gammas [::hoopgain::sweep::gamma_grid {0.885 0.078} 0.3 7]
     set impedances [lmap g $gammas { ::hoopgain::twoport::gamma2z $g 50.0 }]
-    set misfits {}
-    foreach form {short balanced} {
-        set values [::hoopgain::sweep::noise_pass $folder $form $point $grid {} 0.864462 $impedances $form]
-        lappend misfits [dict get [::hoopgain::sweep::noise_fit [lmap g $gammas v $values { list $g $v }] 50.0 1.0] misfit]
-    }
-    puts "misfit of the fit: short source [format %.3g [lindex $misfits 0]], balanced [format %.3g [lindex $misfits 1]]"
-    list [expr {[lindex $misfits 0] > 2e-4}] [expr {[lindex $misfits 1] < 2e-5}]
-} -result {1 1}
+    set values [::hoopgain::sweep::noise_pass $folder fit $point $grid {} 0.864462 $impedances]
+    set misfit [dict get [::hoopgain::sweep::noise_fit [lmap g $gammas v $values { list $g $v }] 50.0 1.0] misfit]
+    puts "misfit of the fit: [format %.3g $misfit]"
+    expr {$misfit < 2e-5}
+} -result 1
 test fit-5 {seven samples fail} -body {
     ::hoopgain::sweep::noise_fit [lrange [samples 1.2 25.0 {0.35 0.25}] 0 6]
 } -returnCodes error -result {noise fit: 7 samples, at least 8 needed}
@@ -165,24 +162,95 @@ test fit-10 {samples on one source impedance do not fix the parameters} -body {
 } -returnCodes error -result {noise fit: the samples do not fix the four parameters}
 
 # source network of the noise decks
-proc deck_values {form x} {
+proc deck_values {impedances} {
     set grid [::hoopgain::sweep::read_grid $::gridfile]
     set point [dict create variant npn13G2 nx 2 le 0.9 ic_ma 1.6 wrap bare cell dev_npn13G2_nx2]
-    set deck [::hoopgain::sweep::noise_deck $point $grid {} 0.86 [list [list 50.0 $x] {50.0 0.0}] $form]
-    regexp -line {^compose llist values (\S+)} $deck -> l
-    regexp -line {^compose clist values (\S+)} $deck -> c
-    set omega [expr {2 * acos(-1) * 24e9}]
-    list [format %.3f [expr {round(1e3 * ($omega * $l - 1.0 / ($omega * $c))) / 1e3}]] [expr {$c < 1e-9 && $l > 1e-12}]
+    set deck [::hoopgain::sweep::noise_deck $point $grid {} 0.86 $impedances]
+    regexp -line {^compose llist values (.+)$} $deck -> l
+    regexp -line {^compose clist values (.+)$} $deck -> c
+    list $l $c
 }
-test source-1 {the balanced form gives the reactance with neither element as a short} -body {
-    list [deck_values balanced 300.0] [deck_values balanced -300.0] [deck_values balanced 0.0]
-} -result {{300.000 1} {-300.000 1} {0.000 1}}
-test source-2 {the short form of the search keeps the 1 F capacitor} -body {
-    lindex [deck_values short 300.0] 1
-} -result 0
-test source-3 {an unknown source form fails} -body {
-    deck_values farad 300.0
-} -returnCodes error -result {noise deck: unknown source form farad}
+test source-1 {the deck gives the reactance, above, below and at zero} -body {
+    lassign [deck_values {{50.0 300.0} {50.0 -300.0} {50.0 0.0}}] ls cs
+    set omega [expr {2 * acos(-1) * 24e9}]
+    lmap l $ls c $cs { format %.3f [expr {round(1e3 * ($omega * $l - 1.0 / ($omega * $c))) / 1e3}] }
+} -result {300.000 -300.000 0.000}
+test source-2 {neither element goes below 50 ohm of reactance at the search's extreme reflections} -body {
+    set gammas {{0 0.979} {0 -0.979} {0.979 0} {-0.979 0} {0.69 0.69} {0.69 -0.69} {-0.69 0.69} {-0.69 -0.69} {0 0}}
+    lassign [deck_values [lmap g $gammas { ::hoopgain::twoport::gamma2z $g 50.0 }]] ls cs
+    set omega [expr {2 * acos(-1) * 24e9}]
+    set small 0
+    foreach l $ls c $cs {
+        if {$omega * $l < 50.0 * (1 - 1e-9) || 1.0 / ($omega * $c) < 50.0 * (1 - 1e-9)} { incr small }
+    }
+    list [llength $ls] $small
+} -result {9 0}
+test source-3 {a source impedance without its reactance fails} -body {
+    deck_values {{50.0 10.0} {50.0}}
+} -returnCodes error -result {noise deck: unread source impedance "50.0"}
+test source-4 {a source resistance of zero fails} -body {
+    deck_values {{50.0 10.0} {0.0 10.0}}
+} -returnCodes error -result {noise deck: unread source impedance "0.0 10.0"}
+
+# the search's optimum against ngspice's sp noise optimum (SOpt at port 1's 50 ohm)
+proc searched {name variant nx le ic} {
+    set grid [::hoopgain::sweep::read_grid $::gridfile]
+    set point [dict create variant $variant nx $nx le $le ic_ma $ic wrap bare cell [::hoopgain::sweep::cell_name $variant $nx $le]]
+    set result [::hoopgain::sweep::run_point $point $grid [file join $::runs $name] {}]
+    lassign [dict get $result zopt] r x
+    lassign [dict get $result zopt_sp] spr spx
+    set distance [expr {hypot($r - $spr, $x - $spx) / hypot($spr, $spx)}]
+    lassign [dict get $result gamma_opt] gr gi
+    puts [format "%s: abs(Gamma_opt) %.3f, Zopt %.2f%+.2fj ohm, sp %.2f%+.2fj ohm, off by %.2g; NFmin %.4f dB, sp %.4f dB" \
+        [dict get $result id] [expr {hypot($gr, $gi)}] $r $x $spr $spx $distance [dict get $result nfmin_db] [dict get $result nfmin_sp_db]]
+    list [expr {$distance < 0.01}] [expr {abs([dict get $result nfmin_db] - [dict get $result nfmin_sp_db]) < 0.2}]
+}
+test search-1 {npn13G2 Nx 1 at 0.4 mA, bare, abs(Gamma_opt) near 0.96: Zopt within 1% of the sp optimum, NFmin two ways within 0.2 dB} -body {
+    searched search1 npn13G2 1 0.9 0.4
+} -result {1 1}
+test search-2 {npn13G2 Nx 1 at 0.8 mA, bare, where the grid's Zopt lay 4% off} -body {
+    searched search2 npn13G2 1 0.9 0.8
+} -result {1 1}
+test search-3 {npn13G2L Nx 4 le 2.5 um at 1.13 mA, bare} -body {
+    searched search3 npn13G2L 4 2.5 1.13
+} -result {1 1}
+
+# NF at le/2 against the half-length device's own sp noise parameters at the same source
+test half-1 {npn13G2L Nx 1 le 2.5 um at 1.13 mA, bare: the two within 0.005 dB} -body {
+    set grid [::hoopgain::sweep::read_grid $::gridfile]
+    set point [dict create variant npn13G2L nx 1 le 2.5 ic_ma 1.13 wrap bare cell dev_npn13G2L_nx1_le2p5]
+    set result [::hoopgain::sweep::run_point $point $grid [file join $::runs half] {}]
+    set halved [::hoopgain::sweep::halved $point $grid]
+    set folder [::hoopgain::spice::runfolder [file join $::runs half_sp]]
+    ::hoopgain::sweep::write [file join $folder bias.sp] [::hoopgain::sweep::bias_deck $halved $grid {}]
+    set sp [::hoopgain::spice::figures [::hoopgain::spice::run $folder bias.sp] {vbe ic nfmin_sp_db rn_sp sopt_re sopt_im}]
+    set ratio [expr {([dict get $grid temperature] + 273.15) / 290.0}]
+    set fmin [expr {1 + (10 ** ([dict get $sp nfmin_sp_db] / 10.0) - 1) * $ratio}]
+    set ys [::math::complexnumbers::/ {1.0 0.0} [dict get $result zopt]]
+    set f [::hoopgain::twoport::noisefactor $fmin [expr {[dict get $sp rn_sp] * $ratio}] $ys \
+        -gammaopt [list [dict get $sp sopt_re] [dict get $sp sopt_im]]]
+    set expected [expr {10 * log10($f)}]
+    puts [format "NF at le/2: noise pass %.4f dB, sp noise parameters %.4f dB" [dict get $result nf_le_half_db] $expected]
+    expr {abs([dict get $result nf_le_half_db] - $expected) < 0.005}
+} -result 1
+
+# NF at the fitted optimum against the fit's Fmin and the search's least NF
+set ::fit {fmin 1.2 gamma_opt {0.3 0.2} rn 25.0 misfit 1e-6}
+test optimum-1 {NF at the fitted optimum just inside 2e-4 of F from the fit's Fmin, above and below} -body {
+    list [::hoopgain::sweep::optimum 1.3 $::fit [expr {1.2 * (1 + 1.99e-4)}]] [::hoopgain::sweep::optimum 1.3 $::fit [expr {1.2 * (1 - 1.99e-4)}]]
+} -result [list [expr {1.2 * (1 + 1.99e-4)}] [expr {1.2 * (1 - 1.99e-4)}]]
+test optimum-2 {just past 2e-4 of F from the fit's Fmin, above and below, fails} -body {
+    list [catch {::hoopgain::sweep::optimum 1.3 $::fit [expr {1.2 * (1 + 2.01e-4)}]} message] [string match {*differ by more than*} $message] \
+        [catch {::hoopgain::sweep::optimum 1.3 $::fit [expr {1.2 * (1 - 2.01e-4)}]} message] [string match {*differ by more than*} $message]
+} -result {1 1 1 1}
+test optimum-3 {the search's least NF just under and just over 2e-4 of F below the NF at the fitted optimum} -body {
+    set at 1.2
+    list [::hoopgain::sweep::optimum [expr {$at / (1 + 1.99e-4)}] $::fit $at] \
+        [catch {::hoopgain::sweep::optimum [expr {$at / (1 + 2.01e-4)}] $::fit $at} message] [string match {*lies above the search's least*} $message]
+} -result {1.2 1 1}
+test optimum-4 {a nan NF at the fitted optimum fails} -body {
+    ::hoopgain::sweep::optimum 1.3 $::fit nan
+} -returnCodes error -result {noise search: NF at the fitted optimum is "nan"}
 
 # the drawn cells that the grid reads
 test cells-1 {every wrapped size and each of its le/2 devices, once} -body {

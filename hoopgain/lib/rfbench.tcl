@@ -2,11 +2,12 @@ package require Tcl 8.6
 package require math::complexnumbers
 package require hoopgain::spice
 package require hoopgain::twoport
+package require hoopgain::bias
 
 # Measurements of the RF benches. A sweep is a list of {frequency S} rows as
 # hoopgain::twoport::readwrdata returns them, or of {frequency value} pairs; frequencies in Hz.
 namespace eval ::hoopgain::rfbench {
-    namespace export readpairs stability lowest minima refinement band at worst definitions assemble once
+    namespace export readpairs stability lowest minima refinement peak drift band at worst oppoint replace definitions assemble once
     # wrdata writes nine digits: 24 GHz reads back within 100 Hz
     variable tolerance 1e3
 }
@@ -130,6 +131,31 @@ proc ::hoopgain::rfbench::refinement {minima low high coarse fine} {
     }
 }
 
+# peak PAIRS: {frequency value} of the largest value, the first of equal ones. A largest value at
+# either end of the sweep belongs to a peak that may lie outside it, so it is an error.
+proc ::hoopgain::rfbench::peak {pairs} {
+    Pairs $pairs
+    set last [expr {[llength $pairs] - 1}]
+    if {$last < 2} { Fail "a peak needs three points or more, not [llength $pairs]" }
+    set best 0
+    for {set i 1} {$i <= $last} {incr i} {
+        if {[lindex $pairs $i 1] > [lindex $pairs $best 1]} { set best $i }
+    }
+    if {$best == 0 || $best == $last} {
+        Fail "the largest value lies at the end of the sweep, [lindex $pairs $best 0] Hz, so the peak may lie outside [lindex $pairs 0 0]-[lindex $pairs end 0] Hz"
+    }
+    lindex $pairs $best
+}
+
+# drift BEFORE AFTER LIMIT: AFTER / BEFORE - 1; a change larger than LIMIT either way is an error
+proc ::hoopgain::rfbench::drift {before after limit} {
+    foreach name {before after limit} { set $name [Finite [set $name] $name] }
+    if {$before == 0} { Fail "no reference value: before is zero" }
+    set change [expr {$after / $before - 1}]
+    if {abs($change) > $limit} { Fail [format "%.6g moved to %.6g, %+.3f%%, more than %g%%" $before $after [expr {100 * $change}] [expr {100 * $limit}]] }
+    return $change
+}
+
 # at PAIRS FREQUENCY: the value at FREQUENCY; a sweep without it is an error
 proc ::hoopgain::rfbench::at {pairs frequency} {
     variable tolerance
@@ -172,6 +198,53 @@ proc ::hoopgain::rfbench::band {rows low centre high} {
     dict create s21_db [at $pairs(21) $centre] s11_db_max $s11 f11 $f11 s22_db_max $s22 f22 $f22
 }
 
+# oppoint PATH NAMES: a dict of the named values of an ASCII rawfile of one operating point, as
+# ngspice's `write` leaves it; a missing file, an unparsed line or a missing name is an error
+proc ::hoopgain::rfbench::oppoint {path names} {
+    if {[catch {::hoopgain::bias::rawpoint $path} point]} { Fail $point }
+    set values [dict create]
+    foreach name $names {
+        set key [string tolower $name]
+        if {![dict exists $point $key]} { Fail "[file tail $path] holds no $name" }
+        dict set values $name [Finite [dict get $point $key] "$name in [file tail $path]"]
+    }
+    return $values
+}
+
+# replace TEXT CELL INSTANCE LINES: the netlist TEXT with the line of INSTANCE inside .subckt CELL,
+# and its continuation lines, given as the list LINES; names compare without case
+proc ::hoopgain::rfbench::replace {text cell instance lines} {
+    set cell [string tolower $cell]
+    set instance [string tolower $instance]
+    set out {}
+    set cells 0
+    set found 0
+    set inside 0
+    set continuing 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set word [lindex $words 0]
+        if {$continuing && [string index $word 0] eq "+"} continue
+        set continuing 0
+        if {$word eq ".subckt"} {
+            if {$inside} { Fail "$cell holds a .subckt of its own" }
+            if {[lindex $words 1] eq $cell} { set inside 1; incr cells }
+        } elseif {$word eq ".ends"} {
+            set inside 0
+        } elseif {$inside && $word eq $instance} {
+            incr found
+            lappend out {*}$lines
+            set continuing 1
+            continue
+        }
+        lappend out $line
+    }
+    if {$cells != 1} { Fail "the netlist defines $cell [expr {$cells ? "$cells times" : "nowhere"}]" }
+    if {!$found} { Fail "$cell holds no $instance" }
+    if {$found > 1} { Fail "$cell holds $instance $found times" }
+    join $out \n
+}
+
 # definitions PATH: the name of every subcircuit that PATH defines, once for each definition
 proc ::hoopgain::rfbench::definitions {path} {
     set names {}
@@ -189,15 +262,17 @@ proc ::hoopgain::rfbench::Read {path} {
     split [string trimright $text \n] \n
 }
 
-# assemble BODY GIVEN ROOT: {text dropped}, the bench body with the files that its .include lines
-# name (relative to ROOT) written in, less every subcircuit that one of the files GIVEN defines
-proc ::hoopgain::rfbench::assemble {body given root} {
+# assemble BODY GIVEN ROOT ?INSTEAD?: {text dropped}, the bench body with the files that its .include
+# lines name (relative to ROOT, or the file that the dict INSTEAD gives for that name) written in,
+# less every subcircuit that one of the files GIVEN defines
+proc ::hoopgain::rfbench::assemble {body given root {instead {}}} {
     set provided {}
     foreach path $given { lappend provided {*}[definitions $path] }
     set lines {}
     foreach line [Read $body] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"]+?)"?\s*$} $line -> path]} {
-            lappend lines "* $line" {*}[Read [file join $root $path]]
+            set source [expr {[dict exists $instead $path] ? [dict get $instead $path] : [file join $root $path]}]
+            lappend lines "* $line" {*}[Read $source]
         } else {
             lappend lines $line
         }

@@ -116,4 +116,105 @@ proc ::hoopgain::spice::subckts {path} {
     }
     return $subckts
 }
+# runmany JOBS RUNS: ngspice on each {dir deck} of RUNS, at most JOBS at once, one thread each;
+# the outputs in the order of RUNS. Any run that fails as `run` would fails the whole call.
+proc ::hoopgain::spice::runmany {jobs runs} {
+    variable many
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        return -code error -errorcode {HOOPGAIN SPICE} "jobs must be a positive whole number: \"$jobs\""
+    }
+    array unset many
+    set many(queue) [lsearch -all $runs *]
+    set many(running) 0
+    set many(runs) $runs
+    set many(done) 0
+    for {set k 0} {$k < $jobs && [llength $many(queue)]} {incr k} { Start }
+    while {$many(running) > 0} { vwait ::hoopgain::spice::many(done) }
+    set outputs {}
+    set failures {}
+    foreach index [lsearch -all $runs *] {
+        lassign [lindex $runs $index] dir deck
+        set out $many(out,$index)
+        if {$many(rc,$index)} {
+            lappend failures "ngspice failed on $deck in $dir:\n[string range $out end-2000 end]"
+            continue
+        }
+        foreach line [split $out \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*simulation interrupted*" $line]} {
+                lappend failures "ngspice reported an error on $deck in $dir: $line"
+                break
+            }
+        }
+        lappend outputs $out
+    }
+    array unset many
+    if {[llength $failures]} { return -code error -errorcode {HOOPGAIN SPICE} [join $failures \n] }
+    return $outputs
+}
+
+proc ::hoopgain::spice::Start {} {
+    variable many
+    set many(queue) [lassign $many(queue) index]
+    lassign [lindex $many(runs) $index] dir deck
+    set many(out,$index) {}
+    set channel [open |[list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh $dir $deck] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::hoopgain::spice::Collect $channel $index]
+    incr many(running)
+}
+
+proc ::hoopgain::spice::Collect {channel index} {
+    variable many
+    append many(out,$index) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set many(rc,$index) [catch {close $channel}]
+    incr many(running) -1
+    if {[llength $many(queue)]} { Start }
+    incr many(done)
+}
+
+# xschem SCHEMATIC FOLDER: the schematic netlisted by xschem with the kit's xschemrc into FOLDER,
+# its top level a .subckt, with m= taken off the instances of the project's own spiral subcircuits;
+# returns the netlist's path
+proc ::hoopgain::spice::xschem {schematic folder} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+        return -code error -errorcode {HOOPGAIN SPICE} "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    if {![file isfile $schematic]} { return -code error -errorcode {HOOPGAIN SPICE} "schematic missing: $schematic" }
+    set schematic [file normalize $schematic]
+    set folder [file normalize $folder]
+    set name [file rootname [file tail $schematic]]
+    set home [file join $folder xschem_home]
+    file mkdir $folder [file join $home .xschem]
+    set out [file join $folder $name.spice]
+    file delete $out
+    # xschem runs that start together need their own HOME with a .xschem folder and undo in memory
+    set here [pwd]
+    cd $folder
+    try {
+        set failed [catch {exec env HOME=$home xschem --rcfile $rc -n -s -q -x --tcl {set undo_type memory} -o $folder $schematic} message]
+    } finally {
+        cd $here
+    }
+    if {![file isfile $out]} { return -code error -errorcode {HOOPGAIN SPICE} "xschem wrote no netlist of $schematic: $message" }
+    set f [open $out]
+    set lines [split [read $f] \n]
+    close $f
+    set result {}
+    foreach line $lines {
+        regsub {^\*\*\.subckt } $line {.subckt } line
+        regsub {^\*\*\.ends} $line {.ends} line
+        if {[regexp -nocase {\s(inductor2|inductor3)(\s|$)} $line]} { regsub -all {\s+m=\S*} $line {} line }
+        lappend result $line
+    }
+    if {[lsearch -regexp $result "^\\.subckt ${name}(\\s|\$)"] < 0} {
+        return -code error -errorcode {HOOPGAIN SPICE} "the netlist of $name has no .subckt line"
+    }
+    set f [open $out w]
+    puts -nonewline $f [join $result \n]
+    close $f
+    return $out
+}
 package provide hoopgain::spice 0.1

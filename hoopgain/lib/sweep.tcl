@@ -123,27 +123,22 @@ echo "sopt_im = $&sopt_im"
     return $deck
 }
 
-# .noise at the frequency for each source impedance; prints "point I NF" lines. In the short form a
-# 1 F capacitor or a 1e-18 H inductor stands for a short, which leaves the ac matrix so badly
-# conditioned that NF steps by about 3e-4 between neighbouring impedances. The noise fit therefore
-# uses the balanced form, with neither element below 50 ohm of reactance; the search and the le/2
-# pass keep the short form so that NFmin, Gamma_opt and NF at le/2 stay those of doc/step1_devices.tsv.
-proc ::hoopgain::sweep::noise_deck {point grid extracted vbe impedances {form short}} {
-    if {$form ni {short balanced}} { error "noise deck: unknown source form $form" }
+# .noise at the frequency for each source impedance; prints "point I NF" lines. The source reactance is
+# an inductor against a capacitor, neither below 50 ohm of reactance, because a near-zero element standing
+# for a short (1 F, 1e-18 H) leaves the ac matrix so badly conditioned that NF steps by about 3e-4 between
+# neighbouring impedances.
+proc ::hoopgain::sweep::noise_deck {point grid extracted vbe impedances} {
     set f0 [dict get $grid frequency]
     set omega [expr {2 * acos(-1) * $f0}]
     set offset 50.0
     set rs {}; set ls {}; set cs {}
     foreach z $impedances {
         lassign $z r x
+        if {[llength $z] != 2 || ![string is double -strict $r] || ![string is double -strict $x] || !($r > 0)} {
+            error "noise deck: unread source impedance \"$z\""
+        }
         lappend rs $r
-        if {$form eq "short" && $x >= 0} {
-            lappend ls [expr {max($x / $omega, 1e-18)}]
-            lappend cs 1.0
-        } elseif {$form eq "short"} {
-            lappend ls 1e-18
-            lappend cs [expr {-1.0 / ($omega * $x)}]
-        } elseif {$x >= 0} {
+        if {$x >= 0} {
             lappend ls [expr {($x + $offset) / $omega}]
             lappend cs [expr {1.0 / ($omega * $offset)}]
         } else {
@@ -186,12 +181,12 @@ proc ::hoopgain::sweep::write {path text} {
 }
 
 # NF (as a factor) for each impedance, by one ngspice run
-proc ::hoopgain::sweep::noise_pass {folder name point grid extracted vbe impedances {form short}} {
+proc ::hoopgain::sweep::noise_pass {folder name point grid extracted vbe impedances} {
     if {[llength $impedances] == 1} {
         # ngspice will not index a vector of one element
-        return [lrange [noise_pass $folder $name $point $grid $extracted $vbe [lrepeat 2 [lindex $impedances 0]] $form] 0 0]
+        return [lrange [noise_pass $folder $name $point $grid $extracted $vbe [lrepeat 2 [lindex $impedances 0]]] 0 0]
     }
-    write [file join $folder $name.sp] [noise_deck $point $grid $extracted $vbe $impedances $form]
+    write [file join $folder $name.sp] [noise_deck $point $grid $extracted $vbe $impedances]
     return [noise_values [::hoopgain::spice::run $folder $name.sp] [llength $impedances] $name]
 }
 
@@ -228,9 +223,10 @@ proc ::hoopgain::sweep::gamma_grid {centre half n} {
     return $grid
 }
 
-# least NF over a source-impedance grid, refined around the best point; returns a dict of nfmin
-# (factor), gamma_opt and zopt at the best point, and rn with the rest of a noise fit over a
-# 7 x 7 grid of half-width 0.3 around that point
+# least NF over a source-impedance grid, refined around the best point, then the four noise parameters
+# fitted over a 7 x 7 grid of half-width 0.3 around that point. The grid's last step still moves Zopt by
+# several percent where abs(Gamma_opt) is large, so gamma_opt and zopt are the fit's, and nfmin (a factor)
+# is NF simulated at that zopt.
 proc ::hoopgain::sweep::nf_search {folder point grid extracted vbe} {
     set centre {0.0 0.0}
     set half 0.9
@@ -240,20 +236,41 @@ proc ::hoopgain::sweep::nf_search {folder point grid extracted vbe} {
         set gammas [gamma_grid $centre $half 7]
         set impedances [lmap g $gammas { ::hoopgain::twoport::gamma2z $g 50.0 }]
         set values [noise_pass $folder noise$pass $point $grid $extracted $vbe $impedances]
-        foreach g $gammas z $impedances v $values {
-            if {$best eq {} || $v < [lindex $best 0]} { set best [list $v $g $z] }
+        foreach g $gammas v $values {
+            if {$best eq {} || $v < [lindex $best 0]} { set best [list $v $g] }
         }
         set centre [lindex $best 1]
         set half [expr {$half / 3.0}]
     }
-    lassign $best fmin gopt zopt
+    lassign $best searched centre
 
     # noise fit
-    set gammas [gamma_grid $gopt 0.3 7]
+    set gammas [gamma_grid $centre 0.3 7]
     set impedances [lmap g $gammas { ::hoopgain::twoport::gamma2z $g 50.0 }]
-    set values [noise_pass $folder noisefit $point $grid $extracted $vbe $impedances balanced]
+    set values [noise_pass $folder noisefit $point $grid $extracted $vbe $impedances]
     set fit [noise_fit [lmap g $gammas v $values { list $g $v }]]
-    return [dict create nfmin $fmin gamma_opt $gopt zopt $zopt rn [dict get $fit rn] fit $fit]
+
+    # NF at the fitted optimum
+    set gopt [dict get $fit gamma_opt]
+    set zopt [::hoopgain::twoport::gamma2z $gopt 50.0]
+    set at [lindex [noise_pass $folder noiseopt $point $grid $extracted $vbe [list $zopt]] 0]
+    return [dict create nfmin [optimum $searched $fit $at] gamma_opt $gopt zopt $zopt rn [dict get $fit rn] fit $fit]
+}
+
+# NF simulated at the fitted optimum, against the fit's Fmin and the search's least NF (factors); it may
+# differ from the first, or exceed the second, by at most limit of F
+proc ::hoopgain::sweep::optimum {searched fit at {limit 2e-4}} {
+    foreach {name value} [list "the search's least NF" $searched "NF at the fitted optimum" $at "the fit's Fmin" [dict get $fit fmin]] {
+        if {![string is double -strict $value] || $value != $value || $value < 1.0} { error "noise search: $name is \"$value\"" }
+    }
+    set fmin [dict get $fit fmin]
+    if {abs($at - $fmin) > $limit * $at} {
+        error "noise search: NF at the fitted optimum [format %.6f $at] and the fit's Fmin [format %.6f $fmin] differ by more than $limit of F"
+    }
+    if {$at > $searched * (1.0 + $limit)} {
+        error "noise search: NF at the fitted optimum [format %.6f $at] lies above the search's least [format %.6f $searched]"
+    }
+    return $at
 }
 
 # the four noise parameters by weighted least squares over {gamma F} samples (F a factor), from
@@ -391,7 +408,9 @@ proc ::hoopgain::sweep::run_point {point grid folder extracted} {
         nfmin_db [expr {10 * log10([dict get $noise nfmin])}] gamma_opt [dict get $noise gamma_opt] \
         zopt [dict get $noise zopt] rn [dict get $noise rn] fit [dict get $noise fit] \
         nfmin_sp_db [expr {10 * log10($fmin_sp290)}] \
-        sopt_sp [list [dict get $bias sopt_re] [dict get $bias sopt_im]] rn_sp $rn_sp290 {*}$half]
+        sopt_sp [list [dict get $bias sopt_re] [dict get $bias sopt_im]] \
+        zopt_sp [::hoopgain::twoport::gamma2z [list [dict get $bias sopt_re] [dict get $bias sopt_im]] 50.0] \
+        rn_sp $rn_sp290 {*}$half]
 }
 
 # the same device with half the emitter length at half the current (one mirror reference unchanged),
@@ -531,8 +550,8 @@ proc ::hoopgain::sweep::valid {result {peak {}}} {
 
 proc ::hoopgain::sweep::table {results header} {
     set columns {variant nx le ic_ma wrap vbe_v gain_kind gain_db k_24g mu_24g k_min k_min_ghz mu_min
-        mu_min_ghz ft_ghz nfmin_db gamma_opt_mag gamma_opt_deg zopt_r zopt_x rn_ohm nfmin_sp_db
-        nf_le_half_db valid}
+        mu_min_ghz ft_ghz nfmin_db gamma_opt_mag gamma_opt_deg zopt_r zopt_x zopt_sp_r zopt_sp_x rn_ohm
+        nfmin_sp_db nf_le_half_db valid}
     set lines [list "# $header" [join $columns \t]]
     set peak [dict create]
     foreach result $results {
@@ -545,18 +564,19 @@ proc ::hoopgain::sweep::table {results header} {
     foreach result $results {
         if {[dict exists $result error]} {
             dict with result {}
-            lappend lines [join [list $variant $nx $le $ic_ma $wrap {*}[lrepeat 18 -] "error: $error"] \t]
+            lappend lines [join [list $variant $nx $le $ic_ma $wrap {*}[lrepeat 20 -] "error: $error"] \t]
             continue
         }
         if {[dict exists $result unreached]} {
             dict with result {}
-            lappend lines [join [list $variant $nx $le $ic_ma $wrap [format %.4f $vbe] {*}[lrepeat 17 -] \
+            lappend lines [join [list $variant $nx $le $ic_ma $wrap [format %.4f $vbe] {*}[lrepeat 19 -] \
                 "out: Ic reaches [format %.3g [expr {$ic * 1e3}]] mA at VBE 1.4 V"] \t]
             continue
         }
         dict with result {}
         lassign $gamma_opt gr gi
         lassign $zopt zr zx
+        lassign $zopt_sp zsr zsx
         lassign $k_min kf kv
         lassign $mu_min mf mv
         set half [expr {[dict exists $result nf_le_half_db] ? [format %.3f $nf_le_half_db] : "-"}]
@@ -565,7 +585,7 @@ proc ::hoopgain::sweep::table {results header} {
             [format %g [expr {$kf / 1e9}]] [format %.3f $mv] [format %g [expr {$mf / 1e9}]] \
             [format %.1f [expr {$ft / 1e9}]] [format %.3f $nfmin_db] [format %.3f [expr {hypot($gr, $gi)}]] \
             [format %.1f [expr {atan2($gi, $gr) * 180 / acos(-1)}]] [format %.1f $zr] [format %.1f $zx] \
-            [format %.1f $rn] [format %.3f $nfmin_sp_db] $half [valid $result [dict get $peak $cell/$wrap]]] \t]
+            [format %.1f $zsr] [format %.1f $zsx] [format %.1f $rn] [format %.3f $nfmin_sp_db] $half [valid $result [dict get $peak $cell/$wrap]]] \t]
     }
     return [join $lines \n]\n
 }
@@ -607,12 +627,35 @@ proc ::hoopgain::sweep::check_table {rows grid} {
     return [llength $rows]
 }
 
+# rows of a table whose Zopt lies farther than limit of abs(SOpt) from SOpt, ngspice's sp noise optimum,
+# as "variant nx le ic_ma wrap"; rows without figures ("-" in all four) are passed over
+proc ::hoopgain::sweep::zopt_outside {rows {limit 0.01}} {
+    set outside {}
+    foreach row $rows {
+        set values [lmap column {zopt_r zopt_x zopt_sp_r zopt_sp_x} {
+            if {![dict exists $row $column]} { error "table row [dict values $row] has no $column" }
+            dict get $row $column
+        }]
+        if {$values eq {- - - -}} continue
+        foreach value $values {
+            if {![string is double -strict $value] || $value != $value} { error "table row [dict values $row]: Zopt figure \"$value\"" }
+        }
+        lassign $values r x spr spx
+        set size [expr {hypot($spr, $spx)}]
+        if {!($size > 0)} { error "table row [dict values $row]: sp optimum of zero" }
+        if {hypot($r - $spr, $x - $spx) > $limit * $size} {
+            lappend outside [join [lmap key {variant nx le ic_ma wrap} { dict get $row $key }]]
+        }
+    }
+    return $outside
+}
+
 # figures of a re-simulated point that lie outside the tolerances (dict figure -> {kind amount}),
 # where kind is abs (in the figure's unit) or rel (a fraction)
 proc ::hoopgain::sweep::compare {row result tolerances} {
     set fresh [dict create nfmin_db [dict get $result nfmin_db] gain_db [dict get $result gain_db] \
         k_24g [dict get $result k_f0] ft_ghz [expr {[dict get $result ft] / 1e9}] \
-        zopt_r [lindex [dict get $result zopt] 0] nfmin_sp_db [dict get $result nfmin_sp_db] rn_ohm [dict get $result rn]]
+        zopt_r [lindex [dict get $result zopt] 0] zopt_x [lindex [dict get $result zopt] 1] nfmin_sp_db [dict get $result nfmin_sp_db] rn_ohm [dict get $result rn]]
     set outside {}
     dict for {figure tolerance} $tolerances {
         lassign $tolerance kind amount

@@ -9,8 +9,8 @@ package require hoopgain::rfbench
 
 source [file join $root tools benches command.tcl]
 
-set usage "usage: stage.tcl sp|noise --stage NAME \[--corner NAME --netlist PATH --folder DIR\]"
-lassign [arguments {sp noise} {--stage --corner --netlist --folder} $usage] bench options
+set usage "usage: stage.tcl sp|noise|zx --stage NAME \[--corner NAME --netlist PATH --folder DIR --bias PATH\]"
+lassign [arguments {sp noise zx} {--stage --corner --netlist --folder --bias} $usage] bench options
 set stage [dict get $options --stage]
 if {$stage eq {}} { puts stderr $usage; exit 2 }
 set prefix "stage $bench $stage"
@@ -23,6 +23,10 @@ set coarse 50e6
 set fine 2e6
 set band {23e9 24e9 25e9 21}
 
+# the |Zx| grid at 50 MHz and the refinement around its largest peak
+set zxgrid {5e9 60e9 1101}
+set zxfine 1e6
+
 # under signoff the header, netlist and folder come from the environment, and the header includes
 # spice.include; by hand they come from a corner of the specification, and the header gets the
 # project's spice.include, models/spirals.lib
@@ -30,12 +34,19 @@ set run [corner $options $usage ".include [file join $root models spirals.lib]\n
 dict with run {}
 set netlisttext [readfile $netlist]
 
-# the deck takes as given every subcircuit of the netlist and of the files that the header includes
+# the deck takes as given every subcircuit of the netlist and of the files that the header includes;
+# --bias puts another netlist of the bias cell in place of the body's
 set given [list $netlist]
 foreach line [split [readfile $header] \n] {
     if {[regexp -nocase {^\s*\.include\s+"?([^"]+?)"?\s*$} $line -> path]} { lappend given $path }
 }
-if {[catch {::hoopgain::rfbench::assemble $body $given $root} result]} { fail $result }
+set instead {}
+if {[dict get $options --bias] ne {}} {
+    set bias [file normalize [dict get $options --bias]]
+    readfile $bias
+    set instead [dict create build/netlists/lna24_bias.spice $bias]
+}
+if {[catch {::hoopgain::rfbench::assemble $body $given $root $instead} result]} { fail $result }
 lassign $result text dropped
 set assembled [file join $folder body.sp]
 writefile $assembled $text
@@ -71,10 +82,12 @@ if {$own} {
     puts "spiral capacitance to the shield: added by hoopgain spiral ground, $message"
 }
 
-proc deck {name control} {
+proc deck {name control {cellnetlist {}} {extra {}}} {
     global folder header netlist assembled ground
-    set text "* $::cell $::bench bench\n.include $header\n.include $netlist\n.include $assembled\n"
+    if {$cellnetlist eq {}} { set cellnetlist $netlist }
+    set text "* $::cell $::bench bench\n.include $header\n.include $cellnetlist\n.include $assembled\n"
     if {$ground ne {}} { append text ".include $ground\n" }
+    append text $extra
     writefile [file join $folder $name.sp] "$text.control\n[string trimright $control]\n.endc\n.end\n"
     if {[catch {::hoopgain::spice::run $folder $name.sp} output]} { fail $output }
     writefile [file join $folder $name.out] $output
@@ -92,6 +105,52 @@ proc gigahertz {frequencies} {
 }
 
 proc hertz {value} { format %.12g $value }
+
+# the bench's name for NET of the cell in the top-level instance COPY
+proc outer {copy net} {
+    lassign $copy name nodes
+    set at [lsearch -exact $::ports $net]
+    if {$at >= 0} { return [lindex $nodes $at] }
+    return "$name.$net"
+}
+
+# capacitors LINES NETS: the sum of the capacitors among LINES with one end on NETS; the other end
+# is taken as ground
+proc capacitors {lines nets} {
+    set sum 0.0
+    foreach line $lines {
+        if {[string index $line 0] ne "c"} continue
+        lassign [regexp -all -inline {\S+} $line] name a b value
+        if {([lsearch -exact $nets $a] >= 0) == ([lsearch -exact $nets $b] >= 0)} continue
+        if {[catch {::hoopgain::units::spice $value} farad]} { fail "unparsed capacitor: $line" }
+        set sum [expr {$sum + $farad}]
+    }
+    return $sum
+}
+
+# the lines of .subckt NAME in PATH
+proc definition {path name} {
+    set inside 0
+    set found {}
+    foreach line [::hoopgain::spice::lines $path] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> subckt]} { set inside [expr {$subckt eq $name}]; continue }
+        if {[string match .ends* $line]} { set inside 0; continue }
+        if {$inside} { lappend found $line }
+    }
+    return $found
+}
+
+# the top-level lines of PATH
+proc toplevel {path} {
+    set depth 0
+    set found {}
+    foreach line [::hoopgain::spice::lines $path] {
+        if {[string match .subckt* $line]} { incr depth; continue }
+        if {[string match .ends* $line]} { incr depth -1; continue }
+        if {!$depth} { lappend found $line }
+    }
+    return $found
+}
 
 switch $bench {
     sp {
@@ -160,5 +219,120 @@ switch $bench {
         puts "largest NF at [gigahertz $fmax] GHz (source at 290 K)"
         puts [format "nf_db = %.6g" $single]
         puts [format "nf_db_max = %.6g" $nfmax]
+    }
+    zx {
+        lassign $zxgrid low high points
+        set coarse [expr {($high - $low) / ($points - 1)}]
+        file delete {*}[glob -nocomplain -directory $folder zx_op.raw zx_check.raw zx_grid.dat zx_refine.dat]
+
+        # Q1, Q2 and T1 of the cell; the own extraction keeps the schematic's instance names
+        set dut [lindex $duts 0]
+        set instances [dict get $subckts $cell instances]
+        foreach name {xq1 xq2} {
+            set found [lsearch -all -inline -index 0 $instances $name]
+            if {![llength $found]} { fail "$cell holds no [string toupper $name]" }
+            if {[llength $found] > 1} { fail "$cell holds [string toupper $name] [llength $found] times" }
+            lassign [lindex $found 0] - nodes($name) model
+            if {![regexp {^(npn13g2[lv]?)(_5t)?$} $model -> kind]} { fail "[string toupper $name] is $model, not an HBT of the kit" }
+            set device($name) "@q.[lindex $dut 0].$name.q$kind"
+        }
+        set spirals [lsearch -all -inline -index 2 $instances inductor3]
+        if {[llength $spirals] != 1} { fail "$cell holds [llength $spirals] inductor3, not one (T1)" }
+        lassign [lindex $spirals 0 1] spiralstart - spiralend
+        lassign $nodes(xq1) collector1
+        lassign $nodes(xq2) collector2 base2 emitter2
+        set copies [lsearch -all -inline -index 2 [dict get [::hoopgain::spice::subckts $assembled] {} instances] $cell]
+        set held [lsearch -exact $copies $dut]
+        if {$held < 0} { fail "XDUT of the bench body is no $cell" }
+
+        # operating point of the stage as the sp bench has it
+        set names {}
+        set control "set filetype=ascii\nop\n"
+        foreach {name parameters} {xq2 {ic ib ie cbe cbex} xq1 {ic cbc cbcx cbep cbcp}} {
+            foreach parameter $parameters {
+                append control "let ${name}_$parameter = $device($name)\[$parameter\]\n"
+                lappend names ${name}_$parameter
+            }
+        }
+        set i 0
+        foreach copy $copies {
+            append control "let emitter[incr i] = v([outer $copy $emitter2])\n"
+            lappend names emitter$i
+        }
+        append control "write zx_op.raw [join $names]\n"
+        deck zx_op $control
+        if {[catch {::hoopgain::rfbench::oppoint [file join $folder zx_op.raw] $names} op]} { fail $op }
+        # Cp2 holds both base-emitter charges, the intrinsic one with its diffusion part and the
+        # extrinsic one; the model's fixed overlap cbeo is no operating-point value and stays out
+        set current [expr {-[dict get $op xq2_ie]}]
+        set cp2 [expr {[dict get $op xq2_cbe] + [dict get $op xq2_cbex]}]
+        if {$current <= 0} { fail "Q2 carries no emitter current: [dict get $op xq2_ie] A" }
+        if {$cp2 <= 0} { fail "Q2's base-emitter capacitance is not positive: $cp2 F" }
+
+        # a copy of the cell with Q2 cut off at RF, in the run folder only
+        set lines [list "* XQ2 replaced by the zx bench" \
+            "IQ2 $collector2 $emitter2 dc [format %.12g $current]" "CQ2 $emitter2 $base2 [format %.12g $cp2]"]
+        if {[catch {::hoopgain::rfbench::replace $netlisttext $cell xq2 $lines} text]} { fail $text }
+        set copypath [file join $folder zx_cell.spice]
+        writefile $copypath "* generated by tools/benches/stage.tcl zx from [file tail $netlist]: $cell with XQ2 replaced\n$text"
+
+        # IQ2 in series with Q1 leaves the emitter's DC voltage undetermined and the operating point
+        # fails, so a 1 H choke holds it at its own voltage; it carries what the two currents differ by
+        set extra ""
+        set i 0
+        foreach copy $copies {
+            incr i
+            append extra "LZXHOLD$i [outer $copy $emitter2] zxhold$i 1\nVZXHOLD$i zxhold$i 0 dc [format %.12g [dict get $op emitter$i]]\n"
+        }
+        set emitter [outer $dut $emitter2]
+        append extra "IZX 0 $emitter dc 0 ac 1\n"
+        set quiet ""
+        foreach line [toplevel $assembled] {
+            if {[regexp {^([vi]\S*)\s.*\mac\M} $line -> source]} { append quiet "alter $source ac 0\n" }
+        }
+
+        # ngspice writes the hold's current as i(hold)
+        set control "set filetype=ascii\n${quiet}op\nlet xq1_ic = $device(xq1)\[ic\]\nlet hold = i(vzxhold[incr held])\n"
+        append control "write zx_check.raw xq1_ic hold\ndestroy all\n"
+        append control "ac lin $points [hertz $low] [hertz $high]\nlet zx = mag(v($emitter))\nwrdata zx_grid.dat zx\n"
+        deck zx_grid $control $copypath $extra
+        if {[catch {
+            set check [::hoopgain::rfbench::oppoint [file join $folder zx_check.raw] {xq1_ic i(hold)}]
+            set grid [::hoopgain::rfbench::readpairs [file join $folder zx_grid.dat]]
+            if {[llength $grid] != $points} { error "zx_grid.dat holds [llength $grid] points, not $points" }
+            lassign [::hoopgain::rfbench::peak $grid] fgrid
+            set plan [::hoopgain::rfbench::refinement [list $fgrid] $low $high $coarse $zxfine]
+        } message]} { fail $message }
+        if {[catch {::hoopgain::rfbench::drift [dict get $op xq1_ic] [dict get $check xq1_ic] 0.01} message]} {
+            fail "Q1's collector current with Q2 replaced: $message"
+        }
+
+        lassign [lindex $plan 0] start stop count
+        deck zx_refine "${quiet}ac lin $count [hertz $start] [hertz $stop]\nlet zx = mag(v($emitter))\nwrdata zx_refine.dat zx\n" $copypath $extra
+        if {[catch {
+            set fine [::hoopgain::rfbench::readpairs [file join $folder zx_refine.dat]]
+            if {[llength $fine] != $count} { error "zx_refine.dat holds [llength $fine] points, not $count" }
+            lassign [::hoopgain::rfbench::peak $fine] fpeak zpeak
+        } message]} { fail $message }
+
+        # Cp1 and Cp2 of equation 3.5 as this deck holds them, for the hand check
+        set device1 [expr {[dict get $op xq1_cbc] + [dict get $op xq1_cbcx] + [dict get $op xq1_cbep] + [dict get $op xq1_cbcp]}]
+        set elements [definition $netlist $cell]
+        set shields [expr {$ground eq {} ? {} : [toplevel $ground]}]
+        foreach side {1 2} nets [list [lsort -unique [list $collector1 $spiralstart]] [lsort -unique [list $emitter2 $spiralend]]] {
+            set wiring($side) [expr {[capacitors $elements $nets] + [capacitors $shields [lmap net $nets { outer $dut $net }]]}]
+        }
+        set total1 [expr {$device1 + $wiring(1)}]
+        set total2 [expr {$cp2 + $wiring(2)}]
+
+        puts [format "XQ2 replaced by IQ2 %.6g mA (Q2's emitter current: collector %.6g mA, base %.4g uA) and CQ2 %.4f fF (cbe + cbex)" \
+            [expr {1e3 * $current}] [expr {1e3 * [dict get $op xq2_ic]}] [expr {1e6 * [dict get $op xq2_ib]}] [expr {1e15 * $cp2}]]
+        puts [format "Q1 carries %.6g mA at the operating point and %.6g mA with Q2 replaced; the hold carries %.3g uA" \
+            [expr {1e3 * [dict get $op xq1_ic]}] [expr {1e3 * [dict get $check xq1_ic]}] [expr {1e6 * [dict get $check i(hold)]}]]
+        puts "largest |Zx| on the grid at [gigahertz $fgrid] GHz, refined over [gigahertz $start]-[gigahertz $stop] GHz at [hertz [expr {$zxfine / 1e6}]] MHz"
+        puts [format "Cp1 %.3f fF (Q1's cbc + cbcx + cbep + cbcp %.3f fF, capacitors %.3f fF), Cp2 %.3f fF (Q2's cbe + cbex %.3f fF, capacitors %.3f fF), largest |Zx| %.2f ohm" \
+            [expr {1e15 * $total1}] [expr {1e15 * $device1}] [expr {1e15 * $wiring(1)}] \
+            [expr {1e15 * $total2}] [expr {1e15 * $cp2}] [expr {1e15 * $wiring(2)}] $zpeak]
+        puts [format "zx_peak_ghz = %.6g" [expr {$fpeak / 1e9}]]
     }
 }

@@ -1,7 +1,7 @@
 * lna24_bias loaded by the planned stage devices at their planned collector voltages; stage 1's Q1, Q2
 * and CX as the sizing record gives them (tests/size.test holds them equal)
 * the loads and the supplies are bench parts; only lna24_bias is judged
-.param ic_plan = 1.15m
+.param ic_plan = 1.2m
 VDD VDD 0 {vdd}
 VCELL VDD VDDC 0
 VEN EN 0 dc {vdd} pulse(0 {vdd} 10n 100p 100p 1000n 4u)
@@ -10,7 +10,7 @@ XDUT EN VDDC 0 VB1 VB2 VB3 VB4 X S lna24_bias
 * stage 1: Q1 under the cascode Q2, Q2's collector to VDD through Ld1
 XQ1 X1 VB1 0 0 npn13G2l Nx=4 le=2.5u
 VQ1 X X1 0
-XQ2 C2 VB2 X 0 npn13G2l Nx=4 le=1u
+XQ2 C2 VB2 X 0 npn13G2l Nx=3 le=1.5u
 VQ2 VDD C2 0
 CIN1 VB1 RF1 0.5p
 RS1 RF1 0 50

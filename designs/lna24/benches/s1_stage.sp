@@ -5,9 +5,10 @@ VSUPPLY SUPPLY 0 {vdd}
 VEN EN 0 {vdd}
 
 * S-parameters: the stage's own MIMs couple IN and OUT to the ports; VSTAGE gives the stage current
-* PS carries 5 pF standing for stage 2's Cs; VB3 and VB4 stay open
+* PS carries 5 pF standing for stage 2's Cs; VB3 and VB4 stay open; VCELL gives the bias cell's current
 VSTAGE SUPPLY VDD 0
-XBIAS EN SUPPLY 0 VB1 VB2 VB3 VB4 X PS lna24_bias
+VCELL SUPPLY CELL 0
+XBIAS EN CELL 0 VB1 VB2 VB3 VB4 X PS lna24_bias
 CPS PS 0 5p
 XDUT IN OUT VB1 VB2 X VDD 0 lna24_s1
 V1 IN 0 dc 0 ac 1 portnum 1 z0 50

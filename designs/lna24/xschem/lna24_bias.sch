@@ -627,14 +627,14 @@ format="@spiceprefix@name @pinlist @model Nx=@Nx le=@le"}
 C {lab_wire.sym} 3220 10 0 0 {name=p42 lab=ER}
 C {lab_pin.sym} 3140 80 0 0 {name=p43 lab=VSS}
 C {sg13g2_pr/rppd.sym} 3220 220 0 0 {name=RE
-w=2u
-l=5.64u
+w=SIZED
+l=SIZED
 model=rppd
 body=VSS
 spiceprefix=X
-b=0
+b=SIZED
 m=1
-value=766.0}
+value=SIZED}
 C {lab_wire.sym} 3220 150 0 0 {name=p44 lab=E0}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3030 -160 0 0 {name=MDD
 l=0.5u
@@ -653,14 +653,14 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 3490 -240 0 1 {name=p46 lab=VSS}
 C {sg13g2_pr/rppd.sym} 3380 20 0 0 {name=RX
-w=0.5u
-l=25u
+w=SIZED
+l=SIZED
 model=rppd
 body=VSS
 spiceprefix=X
-b=5
+b=SIZED
 m=1
-value=79.08k}
+value=SIZED}
 C {lab_wire.sym} 3320 80 0 0 {name=p47 lab=BR}
 C {lab_wire.sym} 3480 -200 0 0 {name=p48 lab=F}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3560 -100 0 0 {name=MNS
@@ -689,14 +689,14 @@ b=0
 m=1
 value=2.118k}
 C {sg13g2_pr/rppd.sym} 4040 40 0 0 {name=RB3B
-w=0.5u
-l=3.85u
+w=SIZED
+l=SIZED
 model=rppd
 body=VSS
 spiceprefix=X
-b=0
+b=SIZED
 m=1
-value=2.118k}
+value=SIZED}
 C {lab_wire.sym} 3980 -40 0 0 {name=p51 lab=H3}
 C {sg13g2_pr/cap_cmim.sym} 3890 60 0 0 {name=CH3
 model=cap_cmim
@@ -714,14 +714,14 @@ b=0
 m=1
 value=2.118k}
 C {sg13g2_pr/rppd.sym} 4420 40 0 0 {name=RB1B
-w=0.5u
-l=3.85u
+w=SIZED
+l=SIZED
 model=rppd
 body=VSS
 spiceprefix=X
-b=0
+b=SIZED
 m=1
-value=2.118k}
+value=SIZED}
 C {lab_wire.sym} 4360 -40 0 0 {name=p52 lab=H1}
 C {sg13g2_pr/cap_cmim.sym} 4270 60 0 0 {name=CH1
 model=cap_cmim

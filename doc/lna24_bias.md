@@ -16,17 +16,17 @@ schematic.
 | EN | in | 0 V asleep, 2.5 V awake |
 | VDD | supply | 2.5 V |
 | VSS | supply | ground and substrate |
-| VB1 | out | Q1's base, through RB1B (2 kohm) from the hold node H1 |
+| VB1 | out | Q1's base, through RB1B (4 kohm, the sizing record's base feed) from the hold node H1 |
 | VB2 | out | Q2's base, bypassed by C2 (1 pF) in the cell |
-| VB3 | out | Q3's base, through RB3B (2 kohm) from the hold node H3 |
+| VB3 | out | Q3's base, through RB3B (equal to RB1B) from the hold node H3 |
 | VB4 | out | Q4's base, through RB4 (2 kohm) from VB2 |
 | PX | out | stage 1's node X (T1's centre tap), precharged at wake and clamped to VB2 |
 | PS | out | stage 2's node S (Q4's emitter), precharged at wake and clamped to VB2 |
 
 The stage devices are planned as Q1 = Q3 = npn13G2l (Nx 4, le 2.5 um), Q2 as the sizing record gives it
-(npn13G2l, Nx 4, le 1 um) and Q4 = npn13G2 (Nx 2), at 1.15 mA each. The benches load the outputs with exactly these devices, stacked as in lna24 (Q1 under
+(npn13G2l, Nx 3, le 1.5 um) and Q4 = npn13G2 (Nx 2), at the record's stage current of 1.2 mA each. The benches load the outputs with exactly these devices, stacked as in lna24 (Q1 under
 Q2, Q3 under Q4, the upper collectors at VDD), with the planned coupling and bypass capacitors, stage 1's
-centre-tap capacitor CX (2 pF) on node X and stage 2's Cs (5 pF) on node S.
+centre-tap capacitor CX (947.5 fF) on node X and stage 2's Cs (5 pF) on node S.
 
 ## Design
 
@@ -48,10 +48,16 @@ temperature. With RE / RP = 0.199 (766 ohm and 3.86 kohm), k = 5.2 and Ic1 = 4 k
 reference then needs 56 uA where a plain area ratio would need 290 uA. The cost is that an error of I0
 reaches Ic1 multiplied by 1 + ln k = 2.7.
 
+RE, RB1B, RB3B and RX carry SIZED in the schematic and take their sizes from the sizing record, which
+`hoopgain size` writes from its decisions on stage current and base feed (doc/lna24_s1.md). RE moves by
+RP ln(I / 1.15 mA) / (4 ln 8) for a stage current I, so the record's 1.2 mA gives RE 785 ohm (w 2 um,
+l 5.79 um). RB1B and RB3B are the base feed, 4 kohm (w 0.5 um, l 7.51 um), and RX keeps its ratio to
+RB1A + RB1B at 114.2 kohm (l 36.39 um with 5 bends).
+
 The follower MNF (nmosHV) is the beta helper. It buffers QR's collector D1 onto F, which drives
-QR's base through RX and the bases of Q1 and Q3 through 4 kohm each (RB1A + RB1B, RB3A + RB3B).
-RX is 20 times 4 kohm because QR carries a twentieth of Q1's current, so both base currents drop the
-same voltage and Ic1 does not move with beta (249 to 1007 over the corners). MC, an nmosHV with its gate
+QR's base through RX and the bases of Q1 and Q3 through RB1A + RB1B and RB3A + RB3B. RX is about 20
+times that sum because QR carries a twentieth of Q1's current, so both base currents drop the same
+voltage and Ic1 does not move with beta (249 to 1007 over the corners). MC, an nmosHV with its gate
 on VB2, is QR's cascode and holds QR's collector ER near 1.1 V, below BVCEO and close to Q1's 1.25 V. An
 HBT cascode there (QC, npn13G2, base on a tap 0.2 V below VB2) had its base-collector junction forward
 biased by 0.31 V at the fast corners, since D1 sits only one VGS above F, and it carried 11 to 42 uA at
@@ -62,8 +68,8 @@ reference.
 ### Hold network
 
 RB1A and CH1 (5 pF, one cmim of 57.7 um x 57.7 um) filter F before RB1B feeds
-Q1's base, so the noise of the reference and of RB1A is shorted at 24 GHz and only RB1B's 2 kohm is
-seen at the base. RB1A x CH1 = 10 ns is the wake time constant. The same network serves Q3. Each cmim
+Q1's base, so the noise of the reference and of RB1A is shorted at 24 GHz and only RB1B is seen at the
+base. RB1A x CH1 = 10 ns is the wake time constant. The same network serves Q3. Each cmim
 is drawn as m units of w x l, so a hold capacitor above the kit's single-MIM limit (5,625 um2) is
 built from units.
 
@@ -80,7 +86,7 @@ on VB2), and the weak MMD takes QD's emitter down with VQ so that QD is never re
 Asleep, node X (Q2's emitter and stage 1's centre tap with CX) and node S (Q4's emitter with Cs) have no
 DC path and sit near 0 V. Left to the stage devices, Q2 and Q4 would charge them at the enable edge from
 VCE of about 2.2 V, far above the 1.4 V BVCEO minimum and outside the model's valid range, and at under
-10 uA the 2.2 pC of CX and 5.5 pC of Cs would take 220 ns and 550 ns. The followers MFX and MFS (nmosHV)
+10 uA the 1.1 pC of CX and 5.5 pC of Cs would take 110 ns and 550 ns. The followers MFX and MFS (nmosHV)
 therefore charge X and S from VDD through the ports PX and PS before Q2 and Q4 conduct.
 
 Their gate G is a replica of their own operating point. MPP switches on a divider RPT/RPB that sets
@@ -159,25 +165,29 @@ Ten times CH1 gives tau = 100 ns and 535 to 863 ns, which is the planted fault h
 Rows of signoff/lna24.toml with cell lna24_bias, from `signoff run signoff/lna24.toml` on signoff's Magic
 extraction of the layout (SIGNOFF OPEN, with every lna24_bias row met; the rows with 10 samples from the same
 run). The limits are derived from the specification's rows and from the safe area of the kit's process
-specification, as the about texts of the rows state. A stage current ratio of 2.01 is 5 mA over the 2.48 mA
-that the cell and its loads draw at tt, rounded down.
+specification, as the about texts of the rows state. A stage current ratio of 1.92 is 5 mA over the 2.57 mA
+that the cell and its loads draw at tt, rounded down, and no looser than the 2.31 mA that the earlier 2.01 of
+1.15 mA allowed.
 
 | row | limit | tt | slow_hot | slow_cold | fast_hot | fast_cold | 10 samples at tt |
 |---|---|---|---|---|---|---|---|
-| bias_idd (mA) | at most 5 | 2.506 | 2.608 | 1.748 | 3.389 | 2.237 | 2.180 to 3.105 |
-| bias_icell (mA) | at most 0.3 | 0.193 | 0.207 | 0.150 | 0.238 | 0.185 | 0.182 to 0.210 |
+| bias_idd (mA) | at most 5 | 2.569 | 2.639 | 1.799 | 3.476 | 2.315 | 2.222 to 3.121 |
+| bias_icell (mA) | at most 0.3 | 0.193 | 0.207 | 0.150 | 0.238 | 0.186 | 0.183 to 0.209 |
 | bias_isleep (uA) | at most 1 | 0.000076 | 0.00011 | 0.000075 | 0.00028 | 0.000076 | 0.000076 |
-| bias_lv_stress (V) | at most 1.32 | 0.801 | 0.774 | 0.856 | 0.748 | 0.847 | |
-| bias_vce_margin (V) | at least 0 | 0.118 | 0.105 | 0.126 | 0.089 | 0.123 | |
-| bias_vbc_max (V) | at most 0.1 | -0.307 | -0.234 | -0.229 | -0.381 | -0.352 | -0.328 to -0.280 |
-| bias_ic_q1 (of 1.15 mA) | at most 2.01 | 1.011 | 1.052 | 0.697 | 1.379 | 0.896 | 0.831 to 1.125 |
-| bias_ic_q3 (of 1.15 mA) | at most 2.01 | 1.007 | 1.048 | 0.695 | 1.368 | 0.893 | 0.911 to 1.511 |
-| bias_wake (ns) | at most 200 | 96.3 | 100.7 | 119.5 | 82.1 | 88.9 | |
-| bias_soa_wake (V) | at least 0 | 0.104 | 0.069 | 0.108 | 0.087 | 0.110 | |
-| bias_veb_margin (V) | at least 0 | 0.185 | 0.207 | 0.126 | 0.242 | 0.187 | |
+| bias_lv_stress (V) | at most 1.32 | 0.805 | 0.785 | 0.859 | 0.752 | 0.848 | |
+| bias_vce_margin (V) | at least 0 | 0.117 | 0.104 | 0.125 | 0.088 | 0.122 | |
+| bias_vbc_max (V) | at most 0.1 | -0.305 | -0.233 | -0.228 | -0.379 | -0.351 | -0.323 to -0.283 |
+| bias_ic_q1 (of 1.2 mA) | at most 1.92 | 0.995 | 1.022 | 0.690 | 1.360 | 0.891 | 0.832 to 1.112 |
+| bias_ic_q3 (of 1.2 mA) | at most 1.92 | 0.990 | 1.017 | 0.687 | 1.345 | 0.888 | 0.861 to 1.437 |
+| bias_wake (ns) | at most 200 | 96.7 | 99.8 | 120.8 | 82.1 | 90.9 | |
+| bias_soa_wake (V) | at least 0 | 0.101 | 0.069 | 0.107 | 0.086 | 0.107 | |
+| bias_veb_margin (V) | at least 0 | 0.191 | 0.216 | 0.131 | 0.248 | 0.191 | |
 
-The planned loads are those of the sizing record for stage 1 (Q1 npn13G2L Nx 4 le 2.5 um, Q2 npn13G2L Nx 4
-le 1 um, CX 947.5 fF) and of the architecture for stage 2; tests/size.test holds stage 1's to the record.
+The planned loads are those of the sizing record for stage 1 (Q1 npn13G2L Nx 4 le 2.5 um, Q2 npn13G2L Nx 3
+le 1.5 um, CX 947.5 fF) and of the architecture for stage 2; tests/size.test holds stage 1's to the record.
+The loads are bare devices without Le or wiring, so they draw more at fast_hot than stage 1 as drawn: with 3
+sigma of 15.1% the 3.476 mA reach 5.05 mA, while `size`'s budget with stage 1 as drawn reads 4.80 mA
+(doc/lna24_s1.md).
 
 Q2 and Q4 follow Q1 and Q3 within 0.4%, the difference being what the precharge followers still deliver. At
 slow_cold the stage currents fall to 0.70 of plan, while their transconductance is 0.90 of the tt value
