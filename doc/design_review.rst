@@ -276,8 +276,9 @@ entry reads 'open' and names the step that will.
      - The wire table designs/lna24/wiring/lna24_s1.tsv is generated from the own extraction of the
        committed layout (`make wiring`, hoopgain::wiring) and read by `size`; `make resize` runs passes of
        size, layout, extraction and table until the record holds still.
-     - tests/wiring.test committed (the committed table against the own extraction within 2% a net), the
-       table's own tests; the `make resize` run in doc/lna24_s1.md
+     - tests/wiring.test committed (the committed table against the own extraction within 2% a net, a
+       listed miss while the passes have not settled, signoff/pending hoopgain:resize), the table's own
+       tests; the passes run by hand in doc/lna24_s1.md
    * - R35
      - No row judged the abs(Zx) peak at Q2's emitter that T1 is sized for, and m_sign, which moves T1 to the
        0.522 nH spiral, was held only by s1_s21_24g, which fails at slow_hot without the fault.
@@ -296,7 +297,8 @@ entry reads 'open' and names the step that will.
      - Runs at two jobs in parallel, searches at the screen corners, a shorter input and output grid, and
        the regenerate test reads the record that the build made (make build/size/sizing.json) instead of
        running `size` again.
-     - the time of `size` at two jobs in doc/lna24_s1.md; tests/size.test regenerate
+     - open: the time of `size` at two jobs on a quiet machine is in the CI log, not yet in doc/lna24_s1.md;
+       tests/size.test regenerate
    * - R39
      - The wiring loop can cycle between two legal spirals, so `make resize` would never end.
      - medium

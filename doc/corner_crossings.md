@@ -7,25 +7,41 @@ specification fixes it. Slow and cold, and fast and hot, are corners of the spec
 
 ## lna24_bias
 
-Both benches of the cell ran on signoff's Magic extraction of lna24_bias (`make crossings`, which runs
+Both benches of the cell ran on signoff's Magic extraction of lna24_bias with the committed record (`make crossings`, which runs
 `signoff extract` and then tools/benches/lna24_bias.tcl at each crossing). Every figure holds the cell's
 rows in signoff/lna24.toml, so no crossing is added as a corner.
 
-| crossing | MOS | HBT | RES, CAP | temp | idd (mA) | icell (mA) | isleep (uA) | lv_mos_v_max (V) | VCE margin (V) | VBC max (V) | Ic1 / 1.15 mA | t_wake (ns) | soa margin (V) | VEB margin (V) |
+| crossing | MOS | HBT | RES, CAP | temp | idd (mA) | icell (mA) | isleep (uA) | lv_mos_v_max (V) | VCE margin (V) | VBC max (V) | Ic1 / 1.2 mA | t_wake (ns) | soa margin (V) | VEB margin (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_rcfast_hot | ss | wcs | bcs | 85 C | 3.085 | 0.251 | 0.00011 | 0.780 | 0.075 | -0.193 | 1.243 | 79.7 | 0.035 | 0.199 |
-| slow_rcfast_cold | ss | wcs | bcs | -40 C | 2.084 | 0.181 | 0.000075 | 0.860 | 0.105 | -0.201 | 0.830 | 90.5 | 0.084 | 0.119 |
-| fast_rcslow_hot | ff | bcs | wcs | 85 C | 2.833 | 0.196 | 0.00028 | 0.742 | 0.068 | -0.404 | 1.154 | 106.2 | 0.065 | 0.262 |
-| fast_rcslow_cold | ff | bcs | wcs | -40 C | 1.859 | 0.153 | 0.000076 | 0.843 | 0.108 | -0.347 | 0.744 | 118.6 | 0.096 | 0.202 |
+| slow_rcfast_hot | ss | wcs | bcs | 85 C | 3.123 | 0.251 | 0.00011 | 0.791 | 0.073 | -0.192 | 1.207 | 78.8 | 0.035 | 0.208 |
+| slow_rcfast_cold | ss | wcs | bcs | -40 C | 2.143 | 0.181 | 0.000075 | 0.863 | 0.104 | -0.200 | 0.821 | 91.5 | 0.084 | 0.124 |
+| fast_rcslow_hot | ff | bcs | wcs | 85 C | 2.912 | 0.197 | 0.00028 | 0.746 | 0.067 | -0.405 | 1.141 | 106.5 | 0.063 | 0.267 |
+| fast_rcslow_cold | ff | bcs | wcs | -40 C | 1.926 | 0.153 | 0.000076 | 0.844 | 0.107 | -0.347 | 0.742 | 121.2 | 0.092 | 0.206 |
 
-The planned loads are those of doc/lna24_bias.md, with stage 1's Q2 and CX from the sizing record. The least
-VCE margin at the operating point, 0.068 V at fast_rcslow_hot, belongs to the upper devices of the stacks.
-The least safe-area margin over the wake transient, 0.035 V at slow_rcfast_hot, is Q4's as its current passes
-10 uA 29 ns after the edge (VCE 1.37 V), the thinnest of any corner or crossing. The least BVEBO margin,
-0.119 V at slow_rcfast_cold, is Q4's during the sleep, as at the cold corners. The lowest current, 0.74 of
-plan at fast_rcslow_cold, lies within the spread of the corners themselves (0.70 at slow_cold).
+The planned loads are those of doc/lna24_bias.md, with stage 1's Q2 and CX and the bias cell's current and
+base feed from the sizing record (1.2 mA, 4 kohm). The least VCE margin at the operating point, 0.067 V at
+fast_rcslow_hot, belongs to the upper devices of the stacks. The least safe-area margin over the wake
+transient, 0.035 V at slow_rcfast_hot, is the thinnest of any corner or crossing. The least BVEBO margin,
+0.124 V at slow_rcfast_cold, is Q4's during the sleep, as at the cold corners. The lowest current, 0.74 of
+plan at fast_rcslow_cold, lies within the spread of the corners themselves (0.69 at slow_cold).
+
+## lna24_s1
+
+The stage bench (sp, noise and zx forms) ran by hand on the own extraction of lna24_s1 at each crossing,
+`tclsh tools/benches/stage.tcl sp|noise|zx --stage s1 --corner CROSSING --netlist build/extracted/lna24_s1.spice`:
+
+| crossing | S21 (dB) | largest S11 (dB) | NF (dB) | K min | mu min | abs(Zx) peak (GHz) | stage current (mA) |
+|---|---|---|---|---|---|---|---|
+| slow_rcfast_hot | 11.13 | -12.55 | 3.27 | 6.41 | 1.00007 | 19.75 | 1.334 |
+| slow_rcfast_cold | 11.46 | -12.64 | 2.24 | 6.64 | 1.00007 | 19.82 | 0.860 |
+| fast_rcslow_hot | 12.04 | -12.09 | 2.72 | 6.39 | 1.00010 | 20.29 | 1.209 |
+| fast_rcslow_cold | 12.25 | -11.45 | 1.88 | 6.70 | 1.00010 | 20.36 | 0.767 |
+
+Every row of the stage holds at the crossings but the noise figure, which misses 2.5 dB at both hot
+crossings as it does at the hot corners (signoff/pending, lna24:spec:s1_nf_24g). No crossing is added as a
+corner.
 
 ## Not run yet
 
-lna24 as a whole and its stage cells have no bench of the specification yet, so their crossings stay open
-(signoff/pending, hoopgain:corner-crossings).
+lna24 as a whole has no bench of the specification yet, so its crossings stay open (signoff/pending,
+hoopgain:corner-crossings).
