@@ -290,7 +290,8 @@ entry reads 'open' and names the step that will.
        the five corners; under m_sign 48.869-51.323 GHz on its own extraction (bench by hand on a patched
        copy); tests/stage_bench.test ``stage-zx-*``; tests/rfbench.test ``rfbench-peak-*``,
        ``rfbench-drift-*``, ``rfbench-oppoint-*``, ``rfbench-replace-*``; the hand check stage-zx-hand is a
-       listed miss (root 25.56 GHz against 20.54 GHz, doc/lna24_s1.md)
+       listed miss (root 25.56 GHz against 20.54 GHz, doc/lna24_s1.md); on the committed record `signoff run`
+       reads 19.85-20.30 GHz and catches m_sign_zx at 50.67-53.20 GHz and m_sign by S21 6.64 dB at slow_hot
    * - R38
      - `size` at five corners is at least five times its one-corner time, and CI runs it three times.
      - medium

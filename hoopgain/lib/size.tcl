@@ -14,6 +14,7 @@ namespace eval ::hoopgain::size {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable peaks {}
+    variable counted {runs 0}
     # the kit's MIM: CJ per um2 and CJSW per um of perimeter (capacitors_mod.lib), largest single unit
     variable mim {area 1.5e-15 perimeter 40e-18 side 75.0}
     # rppd as the kit's symbol computes it: contact head and sheet, for w in m

@@ -182,6 +182,11 @@ its least at 1 GHz, where the input behind CIN is nearly lossless. At the four c
 bench on the same extraction reads S21 11.13 to 12.25 dB, S11 at most -11.45 dB, K at least 6.39, mu at
 least 1.00007, the |Zx| peak at 19.75 to 20.36 GHz and NF 1.88 to 3.27 dB (doc/corner_crossings.md).
 
+The planted faults of the stage, from the same run: m_sign (the sign of M in equation 3.3, which moves T1 to
+a much smaller spiral) drops S21 to 6.64 dB at slow_hot and misses s1_s21_24g at three corners, while the
+fast corners still read up to 11.20 dB; its second entry m_sign_zx moves the |Zx| peak to 50.67 to 53.20
+GHz, outside s1_zx_peak_ghz at every corner. shield_missing and hold_cap_x10 are caught as before.
+
 ## Inter-stage resonance
 
 The row s1_zx_peak_ghz (19.2 to 28.8 GHz, 24 GHz +-20%) holds the tuning of T1 that equation 3.5 describes.
