@@ -1,6 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root hoopgain]
 package require hoopgain::size
+source [file join $root tools benches command.tcl]
+set prefix resize
 
 set bound [lindex $argv 0]
 if {$bound eq {}} { set bound 4 }
@@ -9,19 +11,6 @@ set table [file join $root designs lna24 wiring lna24_s1.tsv]
 set hoopgain [list [info nameofexecutable] [file join $root hoopgain bin hoopgain]]
 set stage [dict get [::hoopgain::size::intent [file join $root designs lna24 design.tcl]] stages stage1]
 cd $root
-
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc spill {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
 
 proc step {args} {
     puts "resize: [join $args]"
@@ -41,8 +30,8 @@ set records {}
 set tables {}
 while 1 {
     pass
-    lappend records [slurp $record]
-    lappend tables [slurp $table]
+    lappend records [readfile $record]
+    lappend tables [readfile $table]
     lassign [::hoopgain::size::settle $records $bound] state count earlier
     switch $state {
         done {
@@ -58,8 +47,8 @@ while 1 {
             }
             puts "resize: pass $count repeats the record of pass $earlier; the cycle runs over passes $earlier to [expr {$count - 1}]"
             puts "resize: keeping the record of pass [expr {$best + 1}], the best at its worst corner, with its own table"
-            spill $record [lindex $records $best]
-            spill $table [lindex $tables $best]
+            writefile $record [lindex $records $best]
+            writefile $table [lindex $tables $best]
             step make -B build/netlists/lna24_s1.spice build/netlists/lna24_bias.spice build/gds/lna24_s1.gds build/extracted/lna24_s1.spice
             exit 0
         }

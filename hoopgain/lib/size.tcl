@@ -506,7 +506,7 @@ proc ::hoopgain::size::Bench {context trial corners} {
         }
     }
     set results [dict create]
-    foreach command $commands output [Parallel [dict get $context intent jobs] $commands] {
+    foreach command $commands output [::hoopgain::spice::parallel [dict get $context intent jobs] $commands] {
         set corner [lindex $command 6]
         foreach line [split $output \n] {
             if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set results $corner $name $value }
@@ -520,9 +520,10 @@ proc ::hoopgain::size::Bench {context trial corners} {
     return $results
 }
 
-# the |Zx| peak of each trial at each corner, from the zx form of the stage bench on its model. The
-# peak follows T1, Q1 and Q2 and hardly the output or input network, so a run keeps each peak under
-# its T1 and Q2 and measures a pair once.
+# the |Zx| peak of each trial at each corner, from the zx form of the stage bench on its model. A run
+# keeps each peak under its T1 and Q2 and measures a pair once, on the first trial that asks; the
+# output and input networks move the peak too (by 0.5 GHz between the passes of the committed record),
+# which that approximation leaves out.
 proc ::hoopgain::size::Peaks {context trials corners} {
     variable peaks
     set commands {}
@@ -540,7 +541,7 @@ proc ::hoopgain::size::Peaks {context trials corners} {
         incr index
     }
     # a candidate whose zx bench fails cannot be shown inside the window and reads as failed
-    set outputs [Parallel [dict get $context intent jobs] $commands 1]
+    set outputs [::hoopgain::spice::parallel [dict get $context intent jobs] $commands 1]
     set k 0
     foreach key $measured {
         set peak {}
@@ -558,50 +559,6 @@ proc ::hoopgain::size::Peaks {context trials corners} {
     }
     lmap trial $trials { dict get $peaks [list [dict get $trial stage XQ2] [dict get $trial stage XT1] $corners] }
 }
-
-# commands run at most JOBS at once; their outputs in order, and an error if any fails, or with
-# TOLERANT a {failed output} pair for each
-proc ::hoopgain::size::Parallel {jobs commands {tolerant 0}} {
-    variable parallel
-    array unset parallel
-    set parallel(queue) [lsearch -all $commands *]
-    set parallel(commands) $commands
-    set parallel(running) 0
-    set parallel(done) 0
-    for {set k 0} {$k < $jobs && [llength $parallel(queue)]} {incr k} { Launch }
-    while {$parallel(running) > 0} { vwait ::hoopgain::size::parallel(done) }
-    set outputs {}
-    set failed {}
-    foreach index [lsearch -all $commands *] {
-        if {$parallel(rc,$index)} { lappend failed "[lrange [lindex $commands $index] 1 end]:\n$parallel(out,$index)" }
-        lappend outputs [expr {$tolerant ? [list $parallel(rc,$index) $parallel(out,$index)] : $parallel(out,$index)}]
-    }
-    array unset parallel
-    if {[llength $failed] && !$tolerant} { Fail [join $failed \n] }
-    return $outputs
-}
-
-proc ::hoopgain::size::Launch {} {
-    variable parallel
-    set parallel(queue) [lassign $parallel(queue) index]
-    set parallel(out,$index) {}
-    set channel [open |[concat [lindex $parallel(commands) $index] [list 2>@1]] r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list ::hoopgain::size::Gather $channel $index]
-    incr parallel(running)
-}
-
-proc ::hoopgain::size::Gather {channel index} {
-    variable parallel
-    append parallel(out,$index) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set parallel(rc,$index) [catch {close $channel}]
-    incr parallel(running) -1
-    if {[llength $parallel(queue)]} { Launch }
-    incr parallel(done)
-}
-
 
 # the legal cards of a kind, least inductance first
 proc ::hoopgain::size::Family {cards kind {shape {}}} {
@@ -1190,7 +1147,7 @@ proc ::hoopgain::size::predict {root record netlist folder {corners {}} {jobs 2}
         }
     }
     set simulated [dict create]
-    foreach command $commands output [Parallel $jobs $commands] {
+    foreach command $commands output [::hoopgain::spice::parallel $jobs $commands] {
         foreach line [split $output \n] {
             if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set simulated [lindex $command 6] $name $value }
         }

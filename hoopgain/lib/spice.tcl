@@ -31,12 +31,17 @@ proc ::hoopgain::spice::run {dir deck} {
     if {$rc} {
         return -code error -errorcode {HOOPGAIN SPICE} "ngspice failed on $deck in $dir:\n[string range $out end-2000 end]"
     }
+    Errors $out "$deck in $dir"
+    return $out
+}
+
+# an error line of ngspice's output fails the run that printed it
+proc ::hoopgain::spice::Errors {out what} {
     foreach line [split $out \n] {
         if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*simulation interrupted*" $line]} {
-            return -code error -errorcode {HOOPGAIN SPICE} "ngspice reported an error on $deck: $line"
+            return -code error -level 2 -errorcode {HOOPGAIN SPICE} "ngspice reported an error on $what: $line"
         }
     }
-    return $out
 }
 
 # figures TEXT NAMES: a dict NAME -> number from lines "NAME = number" in TEXT, for each of
@@ -116,62 +121,65 @@ proc ::hoopgain::spice::subckts {path} {
     }
     return $subckts
 }
-# runmany JOBS RUNS: ngspice on each {dir deck} of RUNS, at most JOBS at once, one thread each;
-# the outputs in the order of RUNS. Any run that fails as `run` would fails the whole call.
-proc ::hoopgain::spice::runmany {jobs runs} {
-    variable many
+# parallel JOBS COMMANDS ?TOLERANT?: the commands run at most JOBS at once; their outputs in order, and an
+# error if any exits non-zero, or with TOLERANT a {failed output} pair for each
+proc ::hoopgain::spice::parallel {jobs commands {tolerant 0}} {
+    variable parallel
     if {![string is integer -strict $jobs] || $jobs < 1} {
         return -code error -errorcode {HOOPGAIN SPICE} "jobs must be a positive whole number: \"$jobs\""
     }
-    array unset many
-    set many(queue) [lsearch -all $runs *]
-    set many(running) 0
-    set many(runs) $runs
-    set many(done) 0
-    for {set k 0} {$k < $jobs && [llength $many(queue)]} {incr k} { Start }
-    while {$many(running) > 0} { vwait ::hoopgain::spice::many(done) }
+    array unset parallel
+    set parallel(queue) [lsearch -all $commands *]
+    set parallel(commands) $commands
+    set parallel(running) 0
+    set parallel(done) 0
+    for {set k 0} {$k < $jobs && [llength $parallel(queue)]} {incr k} { Launch }
+    while {$parallel(running) > 0} { vwait ::hoopgain::spice::parallel(done) }
     set outputs {}
-    set failures {}
-    foreach index [lsearch -all $runs *] {
-        lassign [lindex $runs $index] dir deck
-        set out $many(out,$index)
-        if {$many(rc,$index)} {
-            lappend failures "ngspice failed on $deck in $dir:\n[string range $out end-2000 end]"
-            continue
-        }
-        foreach line [split $out \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [string match -nocase "*simulation interrupted*" $line]} {
-                lappend failures "ngspice reported an error on $deck in $dir: $line"
-                break
-            }
-        }
-        lappend outputs $out
+    set failed {}
+    foreach index [lsearch -all $commands *] {
+        if {$parallel(rc,$index)} { lappend failed "[lrange [lindex $commands $index] 1 end]:\n[string range $parallel(out,$index) end-2000 end]" }
+        lappend outputs [expr {$tolerant ? [list $parallel(rc,$index) $parallel(out,$index)] : $parallel(out,$index)}]
     }
-    array unset many
-    if {[llength $failures]} { return -code error -errorcode {HOOPGAIN SPICE} [join $failures \n] }
+    array unset parallel
+    if {[llength $failed] && !$tolerant} { return -code error -errorcode {HOOPGAIN SPICE} [join $failed \n] }
     return $outputs
 }
 
-proc ::hoopgain::spice::Start {} {
-    variable many
-    set many(queue) [lassign $many(queue) index]
-    lassign [lindex $many(runs) $index] dir deck
-    set many(out,$index) {}
-    set channel [open |[list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh $dir $deck] r]
+proc ::hoopgain::spice::Launch {} {
+    variable parallel
+    set parallel(queue) [lassign $parallel(queue) index]
+    set parallel(out,$index) {}
+    set channel [open |[concat [lindex $parallel(commands) $index] [list 2>@1]] r]
     fconfigure $channel -blocking 0
-    fileevent $channel readable [list ::hoopgain::spice::Collect $channel $index]
-    incr many(running)
+    fileevent $channel readable [list ::hoopgain::spice::Gather $channel $index]
+    incr parallel(running)
 }
 
-proc ::hoopgain::spice::Collect {channel index} {
-    variable many
-    append many(out,$index) [read $channel]
+proc ::hoopgain::spice::Gather {channel index} {
+    variable parallel
+    append parallel(out,$index) [read $channel]
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
-    set many(rc,$index) [catch {close $channel}]
-    incr many(running) -1
-    if {[llength $many(queue)]} { Start }
-    incr many(done)
+    set parallel(rc,$index) [catch {close $channel}]
+    incr parallel(running) -1
+    if {[llength $parallel(queue)]} { Launch }
+    incr parallel(done)
+}
+
+# runmany JOBS RUNS: ngspice on each {dir deck} of RUNS, at most JOBS at once, one thread each;
+# the outputs in the order of RUNS. Any run that fails as `run` would fails the whole call.
+proc ::hoopgain::spice::runmany {jobs runs} {
+    set commands [lmap run $runs {
+        lassign $run dir deck
+        list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b "$2"} sh $dir $deck
+    }]
+    set outputs [parallel $jobs $commands]
+    foreach run $runs out $outputs {
+        lassign $run dir deck
+        Errors $out "$deck in $dir"
+    }
+    return $outputs
 }
 
 # xschem SCHEMATIC FOLDER: the schematic netlisted by xschem with the kit's xschemrc into FOLDER,

@@ -69,7 +69,7 @@ tests/size.test regenerate holds to the one that the build makes from the commit
 |---|---|
 | Q1 | npn13G2L Nx 4, le 2.5 um: 0.852 dB at its source (NFmin 0.743 dB, Zopt 48.5 + j108.7 ohm, Rn 26.0 ohm, fT 83.9 GHz) |
 | Q2 | npn13G2L Nx 3, le 1.5 um (worst S21 10.15 dB against 9.86 and 9.14 dB for Nx 4, le 1 um and Nx 3, le 1 um) |
-| T1 | inductor3 w 10 s 4 d 150 nr_r 2: 1.316 nH, k 0.554; equation 3.3 asked 1.363 nH, snapped to w 2 s 2.1 d 150 (21.43 GHz); |Zx| peak at slow_hot 19.24 GHz on the model |
+| T1 | inductor3 w 10 s 4 d 150 nr_r 2: 1.316 nH, k 0.554; equation 3.3 asked 1.363 nH, snapped to w 2 s 2.1 d 150 (21.43 GHz); |Zx| peak at slow_hot 19.24 GHz on the model of the pass that chose it, 19.72 GHz on the final model (size keeps one peak for each T1 and Q2 in a run) |
 | Le | inductor2 w 2 s 2.1 d 60 nr_r 1: 0.178 nH |
 | Lb | inductor2 w 2 s 2.1 d 150 nr_r 1: 0.527 nH |
 | Ld, CC | inductor2 w 2 s 2.1 d 60 nr_r 2: 0.571 nH; CC 50 fF |
