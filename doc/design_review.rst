@@ -298,8 +298,8 @@ entry reads 'open' and names the step that will.
      - Runs at two jobs in parallel, searches at the screen corners, a shorter input and output grid, and
        the regenerate test reads the record that the build made (make build/size/sizing.json) instead of
        running `size` again.
-     - open: the time of `size` at two jobs on a quiet machine is in the CI log, not yet in doc/lna24_s1.md;
-       tests/size.test regenerate
+     - 224 s at two jobs in the build of a fresh clone by .ci/run (doc/lna24_s1.md); tests/size.test
+       regenerate
    * - R39
      - The wiring loop can cycle between two legal spirals, so `make resize` would never end.
      - medium

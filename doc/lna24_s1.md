@@ -131,10 +131,11 @@ own, so tests/wiring.test committed is a listed miss. The third pass was not run
 ### Time
 
 `hoopgain size lna24` runs about 500 model runs and 10 bench runs, plus the zx bench on each T1 candidate of
-the two passes that hold the window. At 4 jobs on a lightly loaded machine it took 110 to 177 s (attempts 2
-and 5 of an earlier code); at 8 jobs with the machine shared by other work, 22 min. The time at two jobs on
-a quiet machine is the CI build's (make build/size/sizing.json). CI runs it three times: the build and the
-two m_sign entries.
+the two passes that hold the window. At the intent's two jobs, in the build of a fresh clone by .ci/run
+(make build/size/sizing.json), it took 224 s for 498 model runs, inside the 4 minutes of its CI line; at 8
+jobs on a machine loaded by other work it took 22 min. CI runs it three times: the build and the two m_sign
+entries. Each stage bench takes about 2 s for sp, 0.7 s for noise and 2 s for zx a corner on the schematic
+netlist.
 
 ### Predictions
 
