@@ -43,7 +43,7 @@ build/netlists/lna24_bias.spice: designs/lna24/xschem/lna24_bias.sch designs/lna
 # the record made again from the committed inputs, which tests/size.test holds to the committed one
 build/size/sizing.json: designs/lna24/design.tcl designs/lna24/xschem/lna24_s1.sch designs/lna24/xschem/lna24_bias.sch \
 		designs/lna24/benches/s1_stage.sp designs/lna24/wiring/lna24_s1.tsv doc/step1_devices.tsv models/spiral_cards.tsv \
-		models/spirals.lib hoopgain/lib/size.tcl hoopgain/lib/wiring.tcl tools/benches/stage.tcl
+		models/spirals.lib hoopgain/lib/size.tcl hoopgain/lib/wiring.tcl hoopgain/lib/spice.tcl hoopgain/lib/rfbench.tcl tools/benches/stage.tcl
 	@mkdir -p build/size
 	tclsh hoopgain/bin/hoopgain size lna24 -record $@.part -folder build/size/run
 	mv $@.part $@

@@ -164,6 +164,9 @@ test best-worst-corner {a candidate that wins at tt but loses at slow_hot is not
     set b [dict create tt {nf_db 2.0 s11_db_max -15 s21_db 12} slow_hot {nf_db 2.40 s11_db_max -14 s21_db 10.2}]
     list [best $::targets [list $a $b]] [best $::targets [list $b $a]]
 } -result {1 0}
+test best-corner-missing {a trial that lacks a figure at one of its corners fails} -body {
+    best $::targets [list [dict create tt {nf_db 2.0 s11_db_max -15 s21_db 12} slow_hot {nf_db 2.4 s21_db 10.5}]]
+} -returnCodes error -match glob -result {*no s11_db_max at slow_hot}
 test best-empty {no trial fails} -body { best $::targets {} } -returnCodes error -match glob -result {no trials*}
 
 # worst of each figure over the corners, in both orders of the corners

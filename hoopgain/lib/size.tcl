@@ -339,9 +339,13 @@ proc ::hoopgain::size::best {targets trials {margin 3}} {
     set all {}
     set index 0
     foreach trial $trials {
+        dict for {corner values} $trial {
+            foreach name {s21_db s11_db_max nf_db} {
+                if {![dict exists $values $name]} { Fail "trial $index has no $name at $corner" }
+            }
+        }
         set w [worst $trial]
         foreach name {s21_db s11_db_max nf_db} {
-            if {![dict exists $w $name]} { Fail "trial $index has no $name" }
             set $name [lindex [dict get $w $name] 0]
         }
         lappend all [list $index $s11_db_max]
@@ -427,11 +431,11 @@ proc ::hoopgain::size::Deck {context trial folder corner} {
 proc ::hoopgain::size::Read {context folder output} {
     set figures [::hoopgain::spice::figures $output size_nf_db]
     set result [dict create nf_db [dict get $figures size_nf_db]]
-    dict for {name value} [::hoopgain::bias::rawpoint [file join $folder op.raw]] {
+    set point [::hoopgain::bias::rawpoint [file join $folder op.raw]]
+    dict for {name value} $point {
         if {[regexp {^size_(.*)$} $name -> key]} { dict set result $key $value }
     }
     foreach {source key} {i(vstage) istage i(vcell) icell} {
-        set point [::hoopgain::bias::rawpoint [file join $folder op.raw]]
         if {![dict exists $point $source]} { Fail "op.raw holds no $source" }
         dict set result $key [dict get $point $source]
     }

@@ -202,11 +202,11 @@ proc ::hoopgain::spice::xschem {schematic folder} {
     set here [pwd]
     cd $folder
     try {
-        set failed [catch {exec env HOME=$home xschem --rcfile $rc -n -s -q -x --tcl {set undo_type memory} -o $folder $schematic} message]
+        set failed [catch {exec env HOME=$home PDK=ihp-sg13g2 xschem --rcfile $rc -n -s -q -x --tcl {set undo_type memory} -o $folder $schematic 2>@1} message]
     } finally {
         cd $here
     }
-    if {![file isfile $out]} { return -code error -errorcode {HOOPGAIN SPICE} "xschem wrote no netlist of $schematic: $message" }
+    if {$failed || ![file isfile $out]} { return -code error -errorcode {HOOPGAIN SPICE} "xschem did not netlist $schematic: $message" }
     set f [open $out]
     set lines [split [read $f] \n]
     close $f
@@ -217,8 +217,8 @@ proc ::hoopgain::spice::xschem {schematic folder} {
         if {[regexp -nocase {\s(inductor2|inductor3)(\s|$)} $line]} { regsub -all {\s+m=\S*} $line {} line }
         lappend result $line
     }
-    if {[lsearch -regexp $result "^\\.subckt ${name}(\\s|\$)"] < 0} {
-        return -code error -errorcode {HOOPGAIN SPICE} "the netlist of $name has no .subckt line"
+    if {[lsearch -regexp $result "^\\.subckt ${name}(\\s|\$)"] < 0 || [lsearch -regexp $result {^\.ends}] < 0} {
+        return -code error -errorcode {HOOPGAIN SPICE} "the netlist of $name has no .subckt or no .ends line"
     }
     set f [open $out w]
     puts -nonewline $f [join $result \n]

@@ -153,6 +153,7 @@ proc ::hoopgain::wiring::place {text cell rows} {
         if {$kind eq "R"} {
             foreach pin $pins {
                 regexp {^(.*)\.(\d+)$} $pin -> instance position
+                if {[dict exists $moves [string toupper $instance] $position]} { Fail "the wire table moves pin $pin twice" }
                 dict set moves [string toupper $instance] $position [list $a $b]
             }
             lappend added [format "RWIRE%d %s %s %.6g" $index $a $b $value]
