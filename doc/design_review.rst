@@ -367,3 +367,9 @@ Cases found while building
        search-3 (within 1e-5 of SOpt, one at abs(Gamma_opt) 0.956), half-1, optimum-1 to optimum-4;
        tests/step1_rows.test zopt-1 to zopt-3, compare-8, rows-1 to rows-3 (Zopt within 1%, NF at le/2
        within 0.005 dB)
+   * - extracted bias cell
+     - The stage benches and size's model use lna24_bias's schematic netlist; its extracted VB1 wiring loads
+       Q1's base, and band S11 fails -10 dB at every corner.
+     - high
+     - None yet: lna24:spec:s11_band stays pending.
+     - By hand: stage.tcl sp --bias build/extracted/lna24_bias.spice.

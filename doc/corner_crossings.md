@@ -37,9 +37,11 @@ The stage bench (sp, noise and zx forms) ran by hand on the own extraction of ln
 | fast_rcslow_hot | 12.04 | -12.09 | 2.72 | 6.39 | 1.00010 | 20.29 | 1.209 |
 | fast_rcslow_cold | 12.25 | -11.45 | 1.88 | 6.70 | 1.00010 | 20.36 | 0.767 |
 
-Every row of the stage holds at the crossings but the noise figure, which misses 2.5 dB at both hot
-crossings as it does at the hot corners (signoff/pending, lna24:spec:s1_nf_24g). No crossing is added as a
-corner.
+Every row of the stage holds at the crossings but the noise figure, which misses 2.5 dB at both hot crossings
+as it does at the hot corners (signoff/pending, lna24:spec:s1_nf_24g). These runs take lna24_bias's schematic
+netlist. With signoff's extraction of lna24_bias in its place (the same command with `--bias
+build/extracted/lna24_bias.spice`), the band S11 reads -8.69 to -9.23 dB at the four crossings and fails -10
+dB, as it does at every corner (signoff/pending, lna24:spec:s11_band). No crossing is added as a corner.
 
 ## Not run yet
 

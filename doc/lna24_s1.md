@@ -156,13 +156,14 @@ the table does not yet follow.
 
 ## Stage bench
 
-tools/benches/stage.tcl runs the stage with lna24_bias as a bench part (designs/lna24/benches/s1_stage.sp):
-S-parameters over 1-60 GHz at 50 MHz with a 2 MHz sweep two steps either side of every local minimum of K and
-mu, a 21-point band sweep holding 23, 24 and 25 GHz, and .noise at 24 GHz and over the band from a noiseless
-50 ohm source referred to 290 K. On a netlist that is not the own extraction, it adds each spiral's shield
-capacitance from its card. signoff runs it as s1_sp and s1_noise, and its zx form (below) as s1_zx. By hand, --bias names another
-netlist of the bias cell in place of the body's, which `size` uses for its model. Each
-corner takes about 2 s for sp, 0.7 s for noise and 2 s for zx on the schematic netlist.
+tools/benches/stage.tcl runs the stage with lna24_bias's schematic netlist as a bench part
+(designs/lna24/benches/s1_stage.sp): S-parameters over 1-60 GHz at 50 MHz with a 2 MHz sweep two steps either
+side of every local minimum of K and mu, a 21-point band sweep holding 23, 24 and 25 GHz, and .noise at 24 GHz
+and over the band from a noiseless 50 ohm source referred to 290 K. On a netlist that is not the own
+extraction, it adds each spiral's shield capacitance from its card. signoff runs it as s1_sp and s1_noise, and
+its zx form (below) as s1_zx. By hand, --bias names another netlist of the bias cell in place of the body's,
+which `size` uses for its model. Each corner takes about 2 s for sp, 0.7 s for noise and 2 s for zx on the
+schematic netlist.
 
 ## Results
 
@@ -177,11 +178,13 @@ signoff/lna24.toml` on the committed record and layout:
 | fast_hot | 12.83 | -13.19 | 2.68 | 5.77 | 1.00007 | 20.22 |
 | fast_cold | 13.03 | -12.36 | 1.84 | 6.03 | 1.00007 | 20.30 |
 
-S21, S11, K, mu and the |Zx| peak meet their rows at every corner; S21 by 0.11 dB at slow_hot. The noise
-figure misses 2.5 dB at tt and the hot corners and stands in signoff/pending with these figures. mu reaches
-its least at 1 GHz, where the input behind CIN is nearly lossless. At the four corner crossings the stage
-bench on the same extraction reads S21 11.13 to 12.25 dB, S11 at most -11.45 dB, K at least 6.39, mu at
-least 1.00007, the |Zx| peak at 19.75 to 20.36 GHz and NF 1.88 to 3.27 dB (doc/corner_crossings.md).
+S21, S11, K, mu and the |Zx| peak meet their rows at every corner with lna24_bias from its schematic netlist;
+with its extraction the band S11 fails -10 dB at every corner, and S21 falls under 10 dB at slow_hot and
+slow_cold. With the schematic netlist S21 meets its row by 0.11 dB at slow_hot. The noise figure misses 2.5 dB
+at tt and the hot corners and stands in signoff/pending with these figures. mu reaches its least at 1 GHz,
+where the input behind CIN is nearly lossless. At the four corner crossings the stage bench on the same
+extraction reads S21 11.13 to 12.25 dB, S11 at most -11.45 dB, K at least 6.39, mu at least 1.00007, the |Zx|
+peak at 19.75 to 20.36 GHz and NF 1.88 to 3.27 dB (doc/corner_crossings.md).
 
 The planted faults of the stage, from the same run: m_sign (the sign of M in equation 3.3, which moves T1 to
 a much smaller spiral) drops S21 to 6.64 dB at slow_hot and misses s1_s21_24g at three corners, while the
